@@ -1,0 +1,25 @@
+import os
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+
+from puf.resolve import format_figures, resolve_figures  # noqa: E402
+
+
+def main():
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        print("resolve_post: SIGNOFF_DIR is not set", file=sys.stderr)
+        return 2
+    try:
+        figures = resolve_figures(folder)
+    except ValueError as error:
+        print(f"resolve_post: {error}", file=sys.stderr)
+        return 1
+    print(format_figures(figures))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,85 @@
+"""Re-enrollment from the complement: the second enrollment starts with every cell
+holding the opposite of its fresh response and must give the fresh response again."""
+import argparse
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from puf.resolve_files import COLUMNS, ROWS, read_cells
+from puf.runs import RunError, environment_path, existing, run_deck, run_failure
+
+CORE = "benches/include/resolve_core.spi"
+TRAN = "benches/include/resolve_tran.spi"
+RESPONSE_FILE = "cells_corner.txt"
+
+
+# DECKS
+
+def complement_ic(bits):
+    """.ic lines that store the complement of bits, a 0/1 sequence in row-major order."""
+    bits = np.asarray(bits)
+    if bits.shape != (ROWS * COLUMNS,) or not np.isin(bits, (0, 1)).all():
+        raise ValueError(f"expected {ROWS * COLUMNS} bits of 0 or 1")
+    lines = ["* complement of the fresh response, every cell at full swing"]
+    for index, bit in enumerate(bits):
+        row, column = divmod(index, COLUMNS)
+        node = f"xr{row}.xc{column}"
+        q, qb = ("0", "{vdd}") if bit else ("{vdd}", "0")
+        lines.append(f".ic v({node}.q)={q} v({node}.qb)={qb}")
+    return "\n".join(lines) + "\n"
+
+
+def deck(title, header, netlist, core, tran, initial=None):
+    lines = [title, f".include {header}", f".include {netlist}", f".include {core}"]
+    if initial:
+        lines.append(f".include {initial}")
+    lines += [f".include {tran}", ".end", ""]
+    return "\n".join(lines)
+
+
+def response(folder, label):
+    failure = run_failure(label, folder, run_deck(folder))
+    if failure:
+        raise RunError(failure)
+    return read_cells(folder / RESPONSE_FILE).bits
+
+
+def differing(fresh, again):
+    fresh, again = np.asarray(fresh), np.asarray(again)
+    if fresh.shape != again.shape:
+        raise ValueError("responses of different lengths")
+    return int(np.count_nonzero(fresh != again))
+
+
+# COMMAND
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="reenroll")
+    parser.add_argument("--core", default=CORE)
+    parser.add_argument("--tran", default=TRAN)
+    arguments = parser.parse_args(argv)
+    try:
+        work = environment_path("SIGNOFF_DIR")
+        header = existing(environment_path("SIGNOFF_HEADER"), "SIGNOFF_HEADER")
+        netlist = existing(environment_path("SIGNOFF_NETLIST"), "SIGNOFF_NETLIST")
+        core = existing(arguments.core, "resolve core")
+        tran = existing(arguments.tran, "control section")
+
+        fresh_folder = work / "fresh"
+        fresh_folder.mkdir(parents=True, exist_ok=True)
+        (fresh_folder / "deck.sp").write_text(deck("fresh enrollment", header, netlist, core, tran))
+        fresh = response(fresh_folder, "fresh enrollment")
+
+        again_folder = work / "complement"
+        again_folder.mkdir(parents=True, exist_ok=True)
+        (again_folder / "complement.ic").write_text(complement_ic(fresh))
+        (again_folder / "deck.sp").write_text(
+            deck("enrollment from the complement", header, netlist, core, tran, again_folder / "complement.ic"))
+        again = response(again_folder, "enrollment from the complement")
+    except (RunError, ValueError) as error:
+        print(f"reenroll: {error}", file=sys.stderr)
+        return 1
+
+    print(f"reenroll_errors = {differing(fresh, again)}")
+    return 0

@@ -1,0 +1,27 @@
+// Cycle counts and phase encoding of the enrollment sequencer.
+`timescale 1ns / 1ps
+
+package puf_pkg;
+
+  // CYCLE COUNTS
+  localparam int WAKE_CYCLES      = 32;
+  localparam int EQ_CYCLES        = 28;  // word lines and clears off for the last 4 wake cycles
+  localparam int PRECHARGE_CYCLES = 32;
+  localparam int RAMP_STEPS       = 8;
+  localparam int STEP_CYCLES      = 2;
+  localparam int LATCH_CYCLES     = 2;
+
+  localparam int RAMP_CYCLES = RAMP_STEPS * STEP_CYCLES;
+  localparam int COUNT_WIDTH = 6;  // holds the longest phase
+
+  // PHASES
+  typedef enum logic [2:0] {
+    PHASE_STANDBY   = 3'd0,
+    PHASE_WAKE      = 3'd1,
+    PHASE_PRECHARGE = 3'd2,
+    PHASE_RAMP      = 3'd3,
+    PHASE_LATCH     = 3'd4,
+    PHASE_READ      = 3'd5
+  } phase_t;
+
+endpackage

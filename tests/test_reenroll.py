@@ -1,0 +1,38 @@
+import numpy as np
+import pytest
+
+from puf.reenroll import complement_ic, deck, differing
+
+
+def test_complement_stores_the_opposite_bit():
+    bits = np.zeros(256, dtype=int)
+    bits[17] = 1
+    lines = complement_ic(bits).splitlines()[1:]
+    assert len(lines) == 256
+    assert lines[0] == ".ic v(xr0.xc0.q)={vdd} v(xr0.xc0.qb)=0"
+    assert lines[17] == ".ic v(xr1.xc1.q)=0 v(xr1.xc1.qb)={vdd}"
+
+
+@pytest.mark.parametrize("bad", [np.zeros(255, dtype=int), np.full(256, 2), np.full(256, 0.5)])
+def test_complement_refuses_bad_bits(bad):
+    with pytest.raises(ValueError):
+        complement_ic(bad)
+
+
+def test_differing_counts_both_directions():
+    fresh = np.array([1, 0, 1, 1, 0])
+    again = np.array([0, 0, 1, 0, 1])
+    assert differing(fresh, again) == 3
+    assert differing(again, fresh) == 3
+    assert differing(fresh, fresh) == 0
+
+
+def test_differing_refuses_unequal_lengths():
+    with pytest.raises(ValueError):
+        differing([1, 0], [1, 0, 1])
+
+
+def test_deck_includes_initial_state_before_the_control():
+    text = deck("t", "h.spice", "n.spice", "core.spi", "tran.spi", "c.ic").splitlines()
+    assert text.index(".include c.ic") < text.index(".include tran.spi")
+    assert ".include c.ic" not in deck("t", "h.spice", "n.spice", "core.spi", "tran.spi")
