@@ -4,9 +4,22 @@ SIM := build/sim
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIG_NAMES := $(filter-out %.limits,$(basename $(notdir $(CONFIGS))))
 
-.PHONY: all rtl test logic pytest signoff clean
+# Each ngspice run of the array holds 2 to 3 GB, because the kit's models are
+# expanded for every device. Sign-off takes one core for each 3 GB free, less one
+# for the two runs that the uniqueness command starts itself.
+MEMORY_JOBS := $(shell awk '/MemAvailable/ {jobs = int($$2 / 1048576 / 3) - 1; print (jobs < 1 ? 1 : jobs)}' /proc/meminfo)
+CORES := $(shell nproc)
+SIGNOFF_JOBS ?= $(shell echo $$(( $(MEMORY_JOBS) < $(CORES) ? $(MEMORY_JOBS) : $(CORES) )))
+
+.PHONY: all setup check rtl test logic pytest signoff pending clean
 
 all: rtl
+
+# SET-UP AND THE WHOLE JOB
+setup:
+	python3 -m pip install --quiet --no-cache-dir pytest
+
+check: rtl test signoff pending
 
 # RTL
 rtl: $(SIM)/puf_seq_cosim.vvp $(SIM)/puf_seq_tb.vvp
@@ -32,11 +45,15 @@ pytest:
 # SIGN-OFF
 signoff: rtl
 	@for name in $(CONFIG_NAMES); do \
-		echo "== signoff run signoff/$$name.toml"; \
+		echo "== signoff run -j $(SIGNOFF_JOBS) signoff/$$name.toml"; \
 		start=$$(date +%s); \
-		signoff run signoff/$$name.toml || exit 1; \
+		signoff run -j $(SIGNOFF_JOBS) signoff/$$name.toml || exit 1; \
 		echo "== $$name took $$(( $$(date +%s) - start )) s"; \
 	done
+
+pending:
+	@echo "== signoff/pending: what is not met or not built"
+	@cat signoff/pending
 
 clean:
 	rm -rf build

@@ -1,4 +1,7 @@
 * Readout bench: one enrollment and a 16-row read-out of the whole macro with its sequencer
+.include cells/puf_row.spice
+.include cells/puf_array.spice
+.include cells/puf_macro.spice
 .include benches/include/puf_timing.spi
 .include benches/include/puf_seq_cosim.spi
 .include benches/include/macro_wires.spi
@@ -23,7 +26,7 @@ xmout ibias ibias_ref vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd
 * counts up once a cycle, changing after each rising edge, so any 16 consecutive
 * reads cover every row.
 .param read_edge = {enroll_cycles + 6}
-.param t_stop = {(read_edge + 20)*tclk}
+.param t_stop = {(read_edge + 17.2)*tclk}
 vclk clk_src 0 pulse(0 {vdd} {tclk/2} 100p 100p {tclk/2 - 100p} {tclk})
 vrst rst_src 0 pwl(0 0 {1.2*tclk} 0 {1.2*tclk + 100p} {vdd})
 venroll enroll_src 0 pwl(0 0 {3.2*tclk} 0 {3.2*tclk + 100p} {vdd})
@@ -69,13 +72,14 @@ cload15 word15 0 20f
 .csparam vdd_now = {vdd}
 .csparam t_enroll = {3.2*tclk}
 .csparam t_end = {t_stop}
+.csparam t_readout_end = {(read_edge + 16.5)*tclk}
 
 .options klu
 .tran 1n {t_stop}
 
 .control
 set noaskquit
-save v(clk) v(done) v(row0) v(row1) v(row2) v(row3) i(vdd)
+save v(clk) v(done) v(pch) v(rd_en) v(row0) v(row1) v(row2) v(row3) i(vdd)
 save v(word0) v(word1) v(word2) v(word3) v(word4) v(word5) v(word6) v(word7) v(word8) v(word9) v(word10) v(word11) v(word12) v(word13) v(word14) v(word15)
 foreach r 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   foreach c 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
@@ -85,9 +89,27 @@ end
 run
 
 * ENERGY ON THE MACRO SUPPLY
-meas tran charge_c integ i(vdd) from=$&t_enroll to=$&t_end
+* From the enroll request to the capture edge of the sixteenth word.
+meas tran charge_c integ i(vdd) from=$&t_enroll to=$&t_readout_end
 let energy_pj = -1e12 * charge_c * vdd_now
 echo "energy_pj = $&energy_pj"
+
+* ENERGY BY PHASE
+meas tran t_pch when v(pch)=$&vhalf rise=1
+meas tran t_ramp when v(pch)=$&vhalf fall=1
+meas tran t_read when v(rd_en)=$&vhalf rise=1
+meas tran q_wake integ i(vdd) from=$&t_enroll to=$&t_pch
+meas tran q_pre integ i(vdd) from=$&t_pch to=$&t_ramp
+meas tran q_ramp integ i(vdd) from=$&t_ramp to=$&t_read
+meas tran q_read integ i(vdd) from=$&t_read to=$&t_readout_end
+let wake_pj = -1e12 * q_wake * vdd_now
+let precharge_pj = -1e12 * q_pre * vdd_now
+let ramp_pj = -1e12 * q_ramp * vdd_now
+let read_pj = -1e12 * q_read * vdd_now
+echo "wake_pj = $&wake_pj"
+echo "precharge_pj = $&precharge_pj"
+echo "ramp_pj = $&ramp_pj"
+echo "read_pj = $&read_pj"
 
 * WORDS AGAINST THE CELLS
 * With done high, the word at a rising clock edge belongs to the row address
@@ -96,7 +118,7 @@ meas tran t_done when v(done)=$&vhalf rise=1
 let bit_errors = 0
 let reads = 0
 let rows_seen = vector(16) * 0
-let edges = floor((t_end - 0.5 * tclk_now) / tclk_now)
+let edges = floor(t_end / tclk_now + 0.5)
 let edge = 1
 while edge le edges
   meas tran t_cap when v(clk)=$&vhalf rise=$&edge

@@ -1,4 +1,6 @@
 * row read, clock edge to valid word
+.include cells/puf_row.spice
+.include cells/puf_array.spice
 
 * SUPPLIES
 * VDDP comes straight from the supply here, without the header, and the cells sit at full rail (VDDC and FTG at VDD, PCH low).
@@ -36,7 +38,7 @@ xarr 0 vdd vdd wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 
 xdec a0 a1 a2 a3 rd_en clk eq wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 vddp 0 puf_decoder
 xpre clk rd_en eq bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 bl8 bl9 bl10 bl11 bl12 bl13 bl14 bl15
 + blb0 blb1 blb2 blb3 blb4 blb5 blb6 blb7 blb8 blb9 blb10 blb11 blb12 blb13 blb14 blb15 vddp 0 puf_blpre
-xsck clk rd_en sae vddp 0 puf_senseclk
+xsck clk rd_en eq sae vddp 0 puf_senseclk
 xs0 bl0 blb0 sae standby dout0 vddp 0 puf_sense
 xs1 bl1 blb1 sae standby dout1 vddp 0 puf_sense
 xs2 bl2 blb2 sae standby dout2 vddp 0 puf_sense
@@ -55,7 +57,9 @@ xs14 bl14 blb14 sae standby dout14 vddp 0 puf_sense
 xs15 bl15 blb15 sae standby dout15 vddp 0 puf_sense
 
 * WIRE ESTIMATES
-* At 0.1 fF/um of metal: word line 16 cells x 5 um, bitline 16 cells x 4 um, SAE 16 columns x 5 um.
+* At 0.1 fF/um of metal: word line 16 cells x 5 um, bitline 16 cells x 4 um, SAE and the precharge
+* gate lines 16 columns x 5 um, the decoder's row clock and equalise lines 16 rows x 4 um.
+* Hierarchical names reach the lines inside the blocks.
 cwl0 wl0 0 8f
 cwl1 wl1 0 8f
 cwl2 wl2 0 8f
@@ -105,6 +109,10 @@ cblb13 blb13 0 6.4f
 cblb14 blb14 0 6.4f
 cblb15 blb15 0 6.4f
 csae sae 0 8f
+cpg xpre.pg 0 8f
+cclr xpre.clr 0 8f
+crd xdec.rd 0 6.4f
+ceqb xdec.eqb 0 6.4f
 
 * OUTPUT LOADS
 cd0 dout0 0 20f

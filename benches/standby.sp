@@ -1,4 +1,7 @@
 * Standby bench: power-up straight into standby, whole macro, bias current fed from VDD
+.include cells/puf_row.spice
+.include cells/puf_array.spice
+.include cells/puf_macro.spice
 .include benches/include/macro_wires.spi
 
 * SUPPLIES

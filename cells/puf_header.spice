@@ -39,7 +39,8 @@ xcc VDDC s0b VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd
 xcp VDDP wakeb VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58         $ collapses VDDP and its decoupling in standby
 
 * PERIPHERY SWITCH
-* Eight parallel devices of 5 um carry the bitline recharge of a read with under 50 mV drop.
+* Eight parallel devices of 5 um recharge the bitlines after a read within a
+* nanosecond, so VDDP needs no decoupling of its own.
 xp0 VDDP wakeb VDD VDD sky130_fd_pr__pfet_01v8_hvt w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xp1 VDDP wakeb VDD VDD sky130_fd_pr__pfet_01v8_hvt w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xp2 VDDP wakeb VDD VDD sky130_fd_pr__pfet_01v8_hvt w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
@@ -49,10 +50,4 @@ xp5 VDDP wakeb VDD VDD sky130_fd_pr__pfet_01v8_hvt w=5 l=0.5 ad=1.45 as=1.45 pd=
 xp6 VDDP wakeb VDD VDD sky130_fd_pr__pfet_01v8_hvt w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xp7 VDDP wakeb VDD VDD sky130_fd_pr__pfet_01v8_hvt w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
-* VDDP DECOUPLING
-* Four NMOS gate capacitors of about 1 pF each hold VDDP through a read's bitline recharge.
-xd0 VSS VDDP VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=12 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xd1 VSS VDDP VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=12 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xd2 VSS VDDP VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=12 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xd3 VSS VDDP VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=12 ad=2.9 as=2.9 pd=20.58 ps=20.58
 .ends

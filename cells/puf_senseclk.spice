@@ -1,12 +1,17 @@
-.subckt puf_senseclk CLK RD_EN SAE VDDP VSS
+.subckt puf_senseclk CLK RD_EN EQ SAE VDDP VSS
 
 * GATE
-xpg d0 clk vddp vddp sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ small, light load
-xpgr d0 rd_en vddp vddp sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ small, light load
+* d0 = NOT(CLK AND RD_EN OR EQ). SAE also stays high while EQ empties the cells,
+* so the isolation devices are off and no sense latch pulls on the cleared bitlines.
+xpge pe eq vddp vddp sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ in series with the pair below
+xpg d0 clk pe vddp sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ small, light load
+xpgr d0 rd_en pe vddp sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ small, light load
 xng d0 clk ng vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ small, light load
 xngr ng rd_en vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ small, light load
+xnge d0 eq vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ not timed
 
 * DELAY
+* Stages that fall as SAE rises have long NMOS, so the delay tracks the cell's read current.
 xpd1 d1 d0 vddp vddp sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ small, light load
 xnd1 d1 d0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ small, light load
 xpd2 d2 d1 vddp vddp sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ small, light load

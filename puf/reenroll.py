@@ -42,7 +42,7 @@ def response(folder, label):
     failure = run_failure(label, folder, run_deck(folder))
     if failure:
         raise RunError(failure)
-    return read_cells(folder / RESPONSE_FILE).bits
+    return read_cells(folder / RESPONSE_FILE)
 
 
 def differing(fresh, again):
@@ -69,17 +69,20 @@ def main(argv=None):
         fresh_folder = work / "fresh"
         fresh_folder.mkdir(parents=True, exist_ok=True)
         (fresh_folder / "deck.sp").write_text(deck("fresh enrollment", header, netlist, core, tran))
-        fresh = response(fresh_folder, "fresh enrollment")
+        fresh_table = response(fresh_folder, "fresh enrollment")
+        fresh = fresh_table.bits
 
         again_folder = work / "complement"
         again_folder.mkdir(parents=True, exist_ok=True)
         (again_folder / "complement.ic").write_text(complement_ic(fresh))
         (again_folder / "deck.sp").write_text(
             deck("enrollment from the complement", header, netlist, core, tran, again_folder / "complement.ic"))
-        again = response(again_folder, "enrollment from the complement")
+        again = response(again_folder, "enrollment from the complement").bits
     except (RunError, ValueError) as error:
         print(f"reenroll: {error}", file=sys.stderr)
         return 1
 
+    # The mean split shows that the seed reaches the cells, where the count alone may not.
     print(f"reenroll_errors = {differing(fresh, again)}")
+    print(f"fresh_split_mv = {1e3 * float(np.mean(np.abs(fresh_table.split_pre))):.6g}")
     return 0

@@ -1,0 +1,139 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who saw only the
+specification and the plan. Each finding below is a case they worked through by
+hand. A second set of cases (R2) came from a later reading of the plan. The
+identifiers are those of the review.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 34 8 28 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - DR-1
+     - In the latch and read phases the replica's gate was FTG itself, so FTG at
+       VDD put ten footer units at full Vgs and drew 0.5 to 2.5 mA.
+     - High
+     - A pass switch joins the replica to FTG in the bias state only; in the on
+       state the replica is isolated and FTG is pulled to VDD.
+     - The energy row (readout bench). The separate bias block bench that prints
+       the VDD current in each state is not built yet and is listed as pending.
+   * - DR-2
+     - Standby at ff, 1.95 V, 85 C with ibias present: the off state shunted the
+       1 uA bias current to VSS, against a 10 nA limit.
+     - High
+     - A series switch opens IBIAS in the off state, so the pin rises to the
+       source's compliance.
+     - The standby bench, which feeds IBIAS from VDD through a PMOS mirror.
+   * - DR-3
+     - VDDC floated during precharge at ff and fs, 85 C, so P1 and P2 joined the
+       decision at one temperature only; a latched array also held VDDC up after
+       standby.
+     - High
+     - NMOS clamps hold VDDC at VSS from standby through precharge and VDDP at VSS
+       in standby.
+     - The project row vddc_clamped (resolve bench, VDDC at the end of precharge
+       below 50 mV); the standby bench prints VDDC and VDDP in standby.
+   * - DR-4
+     - A re-enrollment or a reset in the middle of the ramp could inherit the
+       previous state.
+     - High
+     - Supplies clamped in standby, and the cells emptied before every
+       precharge (see R2-1). The loop-gain part of the fix does not hold in this
+       kit (see R2-3).
+     - The project row reenroll_errors (reenroll command at ss and ff). A reset
+       in the ramp is covered in the sequencer bench (return to standby); its
+       analog effect is a partly resolved start state, which the complement start
+       of the reenroll command bounds.
+   * - DR-5
+     - At ss, 1.6 V, -20 C the precharge stack left the footer about 0.1 V, so
+       the cell current followed the supply and not the bias.
+     - Medium
+     - The standard-threshold minimum PMOS and the 0.6 um NMOS pair leave V(G)
+       above 0.3 V there.
+     - The project row footer_headroom (least V(G) of the array at the end of
+       precharge, at least 0.15 V, every corner and seed).
+   * - DR-6
+     - With the noise rms at 0.09 of the split spread, all eight seeds pass the
+       noise row at one corner with only about 2% probability.
+     - High
+     - 18 fF MIM capacitors on Q and QB.
+     - The noise_flips row; the resolve bench prints sigma and the split spread.
+   * - DR-7
+     - rd_en from a rising-edge register cut the first and last reads at sf.
+     - High
+     - rd_en and addr_q change on the falling edge only; SAE is gated by rd_en at
+       the input of its delay chain.
+     - The readout bench checks every row; the sequencer bench checks that rd_en
+       and addr_q move only on falling edges.
+   * - DR-8
+     - A dummy ring tied wholly to VSS shorts VDD through the shared n-well.
+     - High
+     - Dummy cells keep their bodies and wells on VDD.
+     - In the schematic array now. LVS of the drawn array is not built yet and is
+       listed as pending.
+   * - DR-9
+     - Junction leakage on the always-on n-well had no standby budget.
+     - Medium
+     - A 1 nA line in the budget, and drain and source areas on every device.
+     - The standby bench.
+   * - DR-10
+     - The model's energy row compared the model with the block runs that set
+       its parameters, so it could not fail.
+     - Medium
+     - The model is to be compared with one transistor enrollment of the macro.
+     - Not built yet: the model and its row are listed as pending.
+   * - DR-11
+     - CI could not finish in 30 minutes on the plan's own run times.
+     - Medium
+     - A CPU budget for every bench; the tt resolve run is its own reference.
+     - CI prints the wall time of each configuration; the CPU time of one run of
+       each bench is in doc/failures.md.
+   * - DR-12
+     - FTG barely settled within a 320 ns wake at ss.
+     - Medium
+     - Wake lasts 32 cycles.
+     - The project row ftg_settled (FTG error at the precharge edge within 1%).
+   * - R2-1
+     - A latched cell keeps its old bit through precharge, because P3 only pulls
+       up and N1 gets picoamps; a re-enrollment check against the fresh response
+       cannot see it.
+     - High
+     - During the first 28 wake cycles (eq) every word line is high and the
+       bitlines are cleared to VSS, so every cell starts precharge at Q = QB = 0.
+     - The reenroll command starts every cell from the complement of its fresh
+       response (set by .ic) and counts the bits that differ.
+   * - R2-2
+     - The extracted array never goes through the resolve and uniqueness benches,
+       so a layout asymmetry between Q and QB would go unseen.
+     - High
+     - Resolve and uniqueness are to run on the extracted array as well, with the
+       same seeds and limits.
+     - Not built yet (no layout): listed as pending.
+   * - R2-3
+     - The precharge pair's loop gain is about one by structure, and a cell that
+       latches passes the noise row.
+     - High
+     - Confirmed and worse in this kit: the loop gain is 1.1 to 2.5 (the PMOS
+       subthreshold slope factor is near 2.3, the NMOS near 1.6), and lengthening
+       N1 and N2 does not bring it under one. The pair latches during precharge,
+       so the split at the end of precharge is no measure of the decision. The
+       split and the noise are both taken at the balanced operating point, with a
+       noiseless 1 MOhm probe across Q and QB that holds the gain below one for
+       that operating point only.
+     - The project row precharge_loop_gain (printed, unmet and listed) and
+       decision_agreement_pct, the share of cells whose decision has the sign of
+       their balanced split.
+   * - R2-4
+     - done meant 'words valid' before any row had been read.
+     - Medium
+     - done rises at the falling edge after the first read; with done high, the
+       word at each rising clock edge belongs to the row address sampled 1.5
+       cycles earlier.
+     - The sequencer bench checks the rule; the readout bench captures the words
+       by it.

@@ -1,0 +1,127 @@
+# Design failures
+
+Each entry is a failure met while designing, with its cause and its fix. Runs
+named "trial" were `signoff sim` runs on scratch decks at one corner, outside
+CI, on 2026-12-23; runs named by bench were `signoff sim signoff/puf.toml BENCH`
+at the corner and with the samples given.
+
+## Cell
+
+### The precharge pair latches (loop gain above one)
+
+The plan holds the precharge pair's loop gain below one at every corner, so
+that the pair settles at a mismatch-set split. In this kit it does not. At the
+balanced precharge point each half's gain gm(N1) / (gm(P3) + gds(P3) + gds(N1))
+is 1.4 to 1.5, because the PMOS subthreshold slope factor is about 2.3 (gm/Id
+of 14 to 17 per volt, even at 4 um length) against about 1.6 for the NMOS
+(gm/Id of 23 to 24). The footer current cannot move either device out of weak
+inversion within the energy limit, and the specification fixes P3 and P4 at
+minimum size and N1 and N2 at four times that area.
+
+Attempts at the project row precharge_loop_gain (at most 0.9, the product of
+both halves at the balanced point):
+
+1. N1 and N2 at 0.42/0.6 um, P3 and P4 at 0.42/0.15 um standard threshold: half
+   gain 1.52 at tt, 1.42 at ss, 1.55 at ff (trial operating point of one cell,
+   no mismatch). As finally built, the resolve bench prints a loop gain of 1.15
+   to 2.5 over its samples (resolve at ss, ff, sf and fs, two samples each).
+2. N1 and N2 lengthened to 0.42/2 um with low-threshold P3 and P4 (0.42/0.35 um):
+   half gain 1.15 at tt and 1.18 at ss (trial). At ff the low-threshold P3 runs
+   in its linear region (Q within 50 mV of PCH), where the gain falls to 0.63,
+   but see the next entry.
+3. High-threshold P3 and P4 (0.42/0.15 um): half gain 1.33 at tt, 1.28 at ss
+   (trial), and V(G) of only 0.07 V at ss, against the 0.15 V that the footer
+   needs.
+
+The row stays printed and unmet. The design instead lets the pair regenerate:
+every precharge starts from Q = QB = 0 (the eq phase, below), so the pair's own
+mismatch decides the latch from a symmetric start, like a sense amplifier. The
+split and the noise for the noise-flip estimate are both taken at the balanced
+operating point, with a noiseless 1 MOhm probe across Q and QB that holds the
+loop gain below one there, so that their ratio is the one the decision sees.
+The resolve bench prints decision_agreement_pct, the share of cells whose
+latched state has the sign of that split: 92% to 97% in every resolve run so
+far.
+
+### Low-threshold precharge devices: environmental flips of 51% to 71% at ff
+
+With low-threshold P3 and P4 the precharge diode carries 50 nA at a few tens
+of mV of Vsg at ff and 85 C, so the split there has nothing to do with the one
+at 25 C (resolve at ff, two samples, trial cell). Fix: standard-threshold
+minimum-size P3 and P4, which give 0% to 1.2% over every corner run since.
+
+### Noise flips of 4.8% at ss and 5.6% at ff
+
+With only the devices' own capacitance (a few fF) on Q and QB, the noise rms
+was 1.0 to 1.8 mV against a split spread of 15 to 24 mV (resolve at ss and ff,
+two samples each). Fix: an 18 fF MIM capacitor (3 x 3 um) on each node, which
+gives 0.7% to 1.5% at ff, sf and fs (resolve, two samples each).
+
+### The precharge operating point landed on latched states
+
+The first noise estimate took the split from a plain .op at the precharge
+conditions. Gmin stepping took 119 of 256 cells of one sample to a latched
+state, which made their splits hundreds of mV and the estimate far too
+optimistic. Starting the solve with Q = QB (.nodeset at 0.7 VDD, then at the
+level of the low nodes) helped one sample and not the other. Fix: the 1 MOhm
+probe above, under which the operating point is unique.
+
+### An enrollment could keep the previous state
+
+A latched cell keeps its high node at about |Vtp| in standby, and precharge
+can only pull a node up, so the old bit could return. Fix: during the first 28
+wake cycles (eq) every word line is high and the bitlines are cleared to VSS,
+which empties every cell to Q = QB = 0. The reenroll command bench starts every
+cell from the complement of its fresh response and gave 0 differing bits at ss
+and ff (two samples each).
+
+## Benches
+
+- The reference pass of the resolve bench ran at the corner's temperature,
+  because `reset` restores the deck's `.temp`. Fix: `option temp` after the
+  reset.
+- The .noise analysis was aborted by the `stop when time` condition left from
+  the transient. Fix: `delete all` after the transient.
+- An ideal bias current into the open IBIAS pin gave an operating point of
+  167 V. Fix: the bias current comes from VDD through a PMOS mirror in every
+  bench.
+- Command benches received only the cell named in their `cell` key, so the
+  uniqueness and reenroll decks had no header, bias or periphery. Fix: the key
+  lists every leaf block the core uses.
+- ngspice keeps the first `.option seed` of a deck, so the uniqueness decks,
+  which put the seed after the header, gave eight equal responses. Fix: the
+  seed goes ahead of the header.
+- Inside an included control section ngspice drops a `$` that follows a space,
+  so `tran 5n $&t_stop` lost its time. Fix: the times go through quoted
+  variables, `{$stop_time}`.
+- In ngspice control `<` and `>` are redirections, which wrote stray files.
+  Fix: `lt` and `gt`.
+- A failed ngspice measure keeps its old value, which could hide a failed
+  second read in the row read bench. Fix: a measure name for each read and bit.
+- The row read bench first took 7 minutes of CPU, because a 5 ps print step
+  also capped the time step. Fix: a 100 ps step and KLU, about 40 s.
+- The sequencer's X-check failed at every edge, because Icarus 13's `$isunknown`
+  returns 1 for some concatenations. Fix: the outputs are gathered into one
+  vector first.
+
+## Periphery
+
+- The sense amplifiers drew 15 uA a column while eq held the bitlines at VSS,
+  because their isolation devices were on and their latch pulled on the
+  cleared bitlines: 256 pJ in the first 600 ns of the readout bench at tt.
+  Fix: the sense clock is also raised by eq, which turns the isolation off.
+- The output clamp fought the output driver while STANDBY was high and VDDP
+  still up (DOUT at 1.41 V, tt). Fix: the driver is a NOR of the latch and
+  STANDBY.
+
+## CPU time of one run of each bench
+
+| Bench | Plan's budget | One run, this machine |
+|---|---|---|
+| resolve | 1.5 min | CPU_RESOLVE |
+| uniqueness | 2 min wall | CPU_UNIQUENESS |
+| readout | 4 min | CPU_READOUT |
+| rowread | 1 min | CPU_ROWREAD |
+| standby | 1 min | CPU_STANDBY |
+| reenroll | none | CPU_REENROLL |
+| seqcheck | none | CPU_SEQCHECK |
