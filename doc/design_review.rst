@@ -55,14 +55,15 @@ identifiers are those of the review.
        the cell current followed the supply and not the bias.
      - Medium
      - The standard-threshold minimum PMOS and the 0.6 um NMOS pair leave V(G)
-       above 0.3 V there.
+       at 0.187 V or more there (signoff run of 2026-12-23).
      - The project row footer_headroom (least V(G) of the array at the end of
        precharge, at least 0.15 V, every corner and seed).
    * - DR-6
      - With the noise rms at 0.09 of the split spread, all eight seeds pass the
        noise row at one corner with only about 2% probability.
      - High
-     - 18 fF MIM capacitors on Q and QB.
+     - 18 fF MIM capacitors on Q and QB. The estimate is at most 2.05% over five
+       corners and eight seeds (signoff run of 2026-12-23).
      - The noise_flips row; the resolve bench prints sigma and the split spread.
    * - DR-7
      - rd_en from a rising-edge register cut the first and last reads at sf.
@@ -92,7 +93,9 @@ identifiers are those of the review.
      - CI could not finish in 30 minutes on the plan's own run times.
      - Medium
      - A CPU budget for every bench; the tt resolve run is its own reference.
-     - CI prints the wall time of each configuration; the CPU time of one run of
+       The readout bench takes 8 to 9 minutes a run against its 4, and the whole
+       run took 30 minutes on eight cores.
+     - CI prints the wall time of each configuration; the time of one run of
        each bench is in doc/failures.md.
    * - DR-12
      - FTG barely settled within a 320 ns wake at ss.
@@ -119,7 +122,7 @@ identifiers are those of the review.
      - The precharge pair's loop gain is about one by structure, and a cell that
        latches passes the noise row.
      - High
-     - Confirmed and worse in this kit: the loop gain is 1.1 to 2.5 (the PMOS
+     - Confirmed and worse in this kit: the loop gain is 1.4 to 2.6 (the PMOS
        subthreshold slope factor is near 2.3, the NMOS near 1.6), and lengthening
        N1 and N2 does not bring it under one. The pair latches during precharge,
        so the split at the end of precharge is no measure of the decision. The

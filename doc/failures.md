@@ -23,8 +23,8 @@ both halves at the balanced point):
 
 1. N1 and N2 at 0.42/0.6 um, P3 and P4 at 0.42/0.15 um standard threshold: half
    gain 1.52 at tt, 1.42 at ss, 1.55 at ff (trial operating point of one cell,
-   no mismatch). As finally built, the resolve bench prints a loop gain of 1.15
-   to 2.5 over its samples (resolve at ss, ff, sf and fs, two samples each).
+   no mismatch). As built, the resolve bench prints a loop gain of 1.44 to 2.55
+   over every corner and seed (signoff run of 2026-12-23, commit 46ab226).
 2. N1 and N2 lengthened to 0.42/2 um with low-threshold P3 and P4 (0.42/0.35 um):
    half gain 1.15 at tt and 1.18 at ss (trial). At ff the low-threshold P3 runs
    in its linear region (Q within 50 mV of PCH), where the gain falls to 0.63,
@@ -40,8 +40,8 @@ split and the noise for the noise-flip estimate are both taken at the balanced
 operating point, with a noiseless 1 MOhm probe across Q and QB that holds the
 loop gain below one there, so that their ratio is the one the decision sees.
 The resolve bench prints decision_agreement_pct, the share of cells whose
-latched state has the sign of that split: 92% to 97% in every resolve run so
-far.
+latched state has the sign of that split: 90% to 96% over every corner and
+seed of the signoff run of 2026-12-23 (commit 46ab226).
 
 ### Low-threshold precharge devices: environmental flips of 51% to 71% at ff
 
@@ -55,7 +55,8 @@ minimum-size P3 and P4, which give 0% to 1.2% over every corner run since.
 With only the devices' own capacitance (a few fF) on Q and QB, the noise rms
 was 1.0 to 1.8 mV against a split spread of 15 to 24 mV (resolve at ss and ff,
 two samples each). Fix: an 18 fF MIM capacitor (3 x 3 um) on each node, which
-gives 0.7% to 1.5% at ff, sf and fs (resolve, two samples each).
+gives 0.7% to 2.05% over every corner and seed (signoff run of 2026-12-23,
+commit 46ab226).
 
 ### The precharge operating point landed on latched states
 
@@ -116,12 +117,26 @@ and ff (two samples each).
 
 ## CPU time of one run of each bench
 
-| Bench | Plan's budget | One run, this machine |
+Wall time of one run in the signoff run of 2026-12-23 (commit 46ab226), six
+runs at a time on eight cores, each run on one thread. The whole run took
+1801 s.
+
+| Bench | Plan's budget | One run |
 |---|---|---|
-| resolve | 1.5 min | CPU_RESOLVE |
-| uniqueness | 2 min wall | CPU_UNIQUENESS |
-| readout | 4 min | CPU_READOUT |
-| rowread | 1 min | CPU_ROWREAD |
-| standby | 1 min | CPU_STANDBY |
-| reenroll | none | CPU_REENROLL |
-| seqcheck | none | CPU_SEQCHECK |
+| resolve | 1.5 min | 0.9 min at tt (one pass), up to 2.9 min elsewhere |
+| uniqueness | 2 min wall | 2.8 min wall, two seeds at a time |
+| readout | 4 min | 7.7 to 9.3 min |
+| rowread | 1 min | 0.9 min |
+| standby | 1 min | 0.6 min |
+| reenroll | none | 1.8 to 2.7 min |
+| bias | none | 3 s |
+| seqcheck | none | 6 s |
+
+The readout bench misses its budget. With the co-simulated sequencer ngspice
+takes about 3 time points a nanosecond all through the run, and each of its
+3,500 devices carries its own copy of the kit's model; the print step does not
+move it (1 ns and 5 ns gave 2,218 and 1,914 points for the first 600 ns), and
+KLU took a third off the matrix time. Each run of the array also holds 2 to
+3 GB of memory, so the machine takes about one run for each 3 GB: a first
+attempt at twelve runs at once was ended by the kernel's out-of-memory killer. The Makefile sets the sign-off's parallel runs from the
+free memory, and the uniqueness command runs two seeds at a time.
