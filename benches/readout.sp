@@ -113,7 +113,8 @@ echo "read_pj = $&read_pj"
 
 * WORDS AGAINST THE CELLS
 * With done high, the word at a rising clock edge belongs to the row address
-* sampled at the falling edge 1.5 cycles earlier.
+* sampled at the falling edge 1.5 cycles earlier. The cells are probed as they
+* stand when rd_en rises, so a read that flips a cell counts as an error.
 meas tran t_done when v(done)=$&vhalf rise=1
 let bit_errors = 0
 let reads = 0
@@ -137,8 +138,8 @@ while edge le edges
     let rows_seen[row] = 1
     foreach c 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
       meas tran word_now find v(word{$c}) at=$&t_cap
-      meas tran q_now find v(xm.xarr.xr{$row_now}.xc{$c}.q) at=$&t_cap
-      meas tran qb_now find v(xm.xarr.xr{$row_now}.xc{$c}.qb) at=$&t_cap
+      meas tran q_now find v(xm.xarr.xr{$row_now}.xc{$c}.q) at=$&t_read
+      meas tran qb_now find v(xm.xarr.xr{$row_now}.xc{$c}.qb) at=$&t_read
       let expected = (q_now gt qb_now)
       let read_bit = (word_now gt vhalf)
       if expected ne read_bit

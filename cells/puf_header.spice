@@ -22,9 +22,9 @@ xiwp wakeb WAKE VDD VDD sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.5 ad=0.1218 as=0.
 xiwn wakeb WAKE VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * CELL SUPPLY SEGMENTS
-* Widths double from the second step on, so VDDC climbs slowly at first and the
-* array reaches full rail only on the last steps.
-xs0 VDDC s0b VDD VDD sky130_fd_pr__pfet_01v8_hvt w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42    $ weak first step, about 0.5 MOhm
+* The first steps are weak, so VDDC climbs slowly as each latch takes up its state;
+* the wide last steps hold the latched array at full rail.
+xs0 VDDC s0b VDD VDD sky130_fd_pr__pfet_01v8_hvt w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42    $ weak first step, about 150 kOhm
 xs1 VDDC s1b VDD VDD sky130_fd_pr__pfet_01v8_hvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xs2 VDDC s2b VDD VDD sky130_fd_pr__pfet_01v8_hvt w=0.84 l=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xs3 VDDC s3b VDD VDD sky130_fd_pr__pfet_01v8_hvt w=1.68 l=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94

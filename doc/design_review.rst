@@ -21,15 +21,17 @@ identifiers are those of the review.
      - High
      - A pass switch joins the replica to FTG in the bias state only; in the on
        state the replica is isolated and FTG is pulled to VDD.
-     - The energy row (readout bench). The separate bias block bench that prints
-       the VDD current in each state is not built yet and is listed as pending.
+     - The energy row (readout bench), and the bias bench, which prints the VDD
+       current in each of the three states (project row bias_on_state, at most
+       1 uA with FTG at VDD).
    * - DR-2
      - Standby at ff, 1.95 V, 85 C with ibias present: the off state shunted the
        1 uA bias current to VSS, against a 10 nA limit.
      - High
      - A series switch opens IBIAS in the off state, so the pin rises to the
        source's compliance.
-     - The standby bench, which feeds IBIAS from VDD through a PMOS mirror.
+     - The standby bench, which feeds IBIAS from VDD through a PMOS mirror, and
+       the project row bias_off_pin (open pin current within 1 nA).
    * - DR-3
      - VDDC floated during precharge at ff and fs, 85 C, so P1 and P2 joined the
        decision at one temperature only; a latched array also held VDDC up after

@@ -1,5 +1,3 @@
-"""Re-enrollment from the complement: the second enrollment starts with every cell
-holding the opposite of its fresh response and must give the fresh response again."""
 import argparse
 import sys
 from pathlib import Path

@@ -1,4 +1,3 @@
-"""Running ngspice decks for the command benches, and telling a failed run."""
 import os
 import re
 import subprocess

@@ -1,4 +1,3 @@
-"""Writes benches/include/footer_load.spi, the 256 cell footers that load FTG in the bias bench."""
 from pathlib import Path
 
 CELLS = 256

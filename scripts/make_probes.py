@@ -1,4 +1,3 @@
-"""Writes benches/include/resolve_probes.spi, the Q-QB probes of the resolve deck."""
 from pathlib import Path
 
 ROWS = 16

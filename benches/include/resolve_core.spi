@@ -1,6 +1,3 @@
-* RESOLVE CORE: header, bias, precharge driver, word-line and bitline control, 16 schematic rows
-* Shared by the resolve deck and the uniqueness command; it holds no analysis.
-
 .include benches/include/puf_timing.spi
 .include cells/puf_row.spice
 

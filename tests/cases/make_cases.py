@@ -1,4 +1,3 @@
-"""Writes the generated test cases beside this script. Run it again after a change."""
 from pathlib import Path
 
 HERE = Path(__file__).resolve().parent
