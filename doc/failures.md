@@ -76,6 +76,21 @@ which empties every cell to Q = QB = 0. The reenroll command bench starts every
 cell from the complement of its fresh response and gave 0 differing bits at ss
 and ff (two samples each).
 
+### Energy of 151 to 157 pJ against the limit of 150 pJ
+
+The first readout runs at tt gave 157.5 pJ (no mismatch) and 151.5 to 156.2 pJ
+(two samples), with wake 31.7 pJ, precharge 56 to 61 pJ, ramp 9 pJ and the
+reads 54 pJ. Attempts:
+
+1. Twenty footer units in the replica, so 50 nA a cell: the precharge energy
+   would drop by about 15 pJ, but the noise estimate rose to 2.8% at ff and the
+   decision agreement fell to 88% (resolve at five corners, two samples each).
+   Rejected; the replica stays at ten units.
+2. VDDP decoupling cut from 4 pF to 2 pF, then removed: the header's 0.3 ns
+   time constant carries the bitline recharge alone. Wake fell from 31.7 to
+   21.3 pJ and the energy to 142.2 to 145.7 pJ (readout at tt, two samples),
+   with no bit error at any corner in the signoff run. Met, with a thin margin.
+
 ## Benches
 
 - The reference pass of the resolve bench ran at the corner's temperature,
@@ -101,6 +116,9 @@ and ff (two samples each).
   second read in the row read bench. Fix: a measure name for each read and bit.
 - The row read bench first took 7 minutes of CPU, because a 5 ps print step
   also capped the time step. Fix: a 100 ps step and KLU, about 40 s.
+- The readout bench counted its capture edges one short, so the sixteenth
+  read fell outside the window and one row went unread (16 bit errors at tt).
+  Fix: the count rounds the last edge in, and the run stops 0.2 cycles after it.
 - The sequencer's X-check failed at every edge, because Icarus 13's `$isunknown`
   returns 1 for some concatenations. Fix: the outputs are gathered into one
   vector first.
