@@ -12,7 +12,7 @@ MEMORY_JOBS := $(shell awk '/MemAvailable/ {jobs = int($$2 / 1048576 / 3) - 1; p
 CORES := $(shell nproc)
 SIGNOFF_JOBS ?= $(shell echo $$(( $(MEMORY_JOBS) < $(CORES) ? $(MEMORY_JOBS) : $(CORES) )))
 
-.PHONY: all setup check rtl layout pictures test logic pytest signoff pending crossings noise-check clean
+.PHONY: all setup check rtl layout pictures test logic pytest signoff pending crossings extracted-corners noise-check clean
 
 all: rtl
 
@@ -66,6 +66,9 @@ signoff: rtl layout
 # Longer than CI allows; each writes its results under doc/.
 crossings: rtl
 	scripts/run_crossings.sh
+
+extracted-corners: layout
+	scripts/run_extracted_corners.sh
 
 noise-check:
 	signoff sim signoff/puf.toml resolve --corner ff --samples 2 -j 2 --out build/noise_check/resolve

@@ -70,9 +70,6 @@ cload14 word14 0 20f
 cload15 word15 0 20f
 
 * WIRE LOADS
-xwa xm.pch xm.ftg xm.vddc xm.wl0 xm.wl1 xm.wl2 xm.wl3 xm.wl4 xm.wl5 xm.wl6 xm.wl7 xm.wl8 xm.wl9 xm.wl10 xm.wl11 xm.wl12 xm.wl13 xm.wl14 xm.wl15
-+ xm.bl0 xm.bl1 xm.bl2 xm.bl3 xm.bl4 xm.bl5 xm.bl6 xm.bl7 xm.bl8 xm.bl9 xm.bl10 xm.bl11 xm.bl12 xm.bl13 xm.bl14 xm.bl15
-+ xm.blb0 xm.blb1 xm.blb2 xm.blb3 xm.blb4 xm.blb5 xm.blb6 xm.blb7 xm.blb8 xm.blb9 xm.blb10 xm.blb11 xm.blb12 xm.blb13 xm.blb14 xm.blb15 0 puf_array_wires
 xwp xm.pch xm.ftg xm.vddc xm.vddp xm.xpre.pg xm.xpre.clr xm.xdec.rd xm.xdec.eqb 0 puf_periphery_wires
 xws xm.sae 0 puf_sense_wires
 
@@ -84,10 +81,11 @@ xws xm.sae 0 puf_sense_wires
 .csparam t_readout_end = {(read_edge + 16.5)*tclk}
 
 * SIMULATOR SETTINGS
-* Device bypass skips the many devices that sit still between clock edges, and the
-* time step may grow to 5 ns between them. With any XSPICE device ngspice cuts trtol
-* from 7 to 1, which doubled the time points; xtrtol restores the default.
-.options klu bypass=1
+* The time step may grow to 5 ns between clock edges. With any XSPICE device ngspice
+* cuts trtol from 7 to 1, which doubled the time points; xtrtol restores the default.
+* Device bypass stays off: with it the operating point at ss settled every buffer
+* output near 0.76 V, and the run read 32 to 38 bits wrong.
+.options klu
 .tran 1n {t_stop} 0 5n
 
 .control
@@ -97,7 +95,7 @@ save v(clk) v(done) v(pch) v(rd_en) v(row0) v(row1) v(row2) v(row3) i(vdd)
 save v(word0) v(word1) v(word2) v(word3) v(word4) v(word5) v(word6) v(word7) v(word8) v(word9) v(word10) v(word11) v(word12) v(word13) v(word14) v(word15)
 foreach r 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   foreach c 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-    save v(xm.xarr.xr{$r}.xc{$c}.q) v(xm.xarr.xr{$r}.xc{$c}.qb)
+    save v(xm.xarr.xr{$r}_xc{$c}_q) v(xm.xarr.xr{$r}_xc{$c}_qb)
   end
 end
 run
@@ -152,8 +150,8 @@ while edge le edges
     let rows_seen[row] = 1
     foreach c 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
       meas tran word_now find v(word{$c}) at=$&t_cap
-      meas tran q_now find v(xm.xarr.xr{$row_now}.xc{$c}.q) at=$&t_read
-      meas tran qb_now find v(xm.xarr.xr{$row_now}.xc{$c}.qb) at=$&t_read
+      meas tran q_now find v(xm.xarr.xr{$row_now}_xc{$c}_q) at=$&t_read
+      meas tran qb_now find v(xm.xarr.xr{$row_now}_xc{$c}_qb) at=$&t_read
       let expected = (q_now gt qb_now)
       let read_bit = (word_now gt vhalf)
       if expected ne read_bit

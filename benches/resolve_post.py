@@ -5,15 +5,20 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from puf.resolve import format_figures, resolve_figures  # noqa: E402
+from puf.response import response_figures  # noqa: E402
 
 
-def main():
+def main(arguments):
+    # --responses: a run that wrote only the corner and reference responses (the drawn array)
+    if arguments not in ([], ["--responses"]):
+        print(f"resolve_post: unknown arguments {' '.join(arguments)}", file=sys.stderr)
+        return 2
     folder = os.environ.get("SIGNOFF_DIR")
     if not folder:
         print("resolve_post: SIGNOFF_DIR is not set", file=sys.stderr)
         return 2
     try:
-        figures = resolve_figures(folder)
+        figures = response_figures(folder) if arguments else resolve_figures(folder)
     except ValueError as error:
         print(f"resolve_post: {error}", file=sys.stderr)
         return 1
@@ -22,4 +27,4 @@ def main():
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(main(sys.argv[1:]))

@@ -40,9 +40,6 @@ xm clk high low low low high high high high high high high high high rd_en a0 a1
 
 * WIRE LOADS
 .include benches/include/wire_loads.spi
-xwa xm.pch xm.ftg xm.vddc xm.wl0 xm.wl1 xm.wl2 xm.wl3 xm.wl4 xm.wl5 xm.wl6 xm.wl7 xm.wl8 xm.wl9 xm.wl10 xm.wl11 xm.wl12 xm.wl13 xm.wl14 xm.wl15
-+ xm.bl0 xm.bl1 xm.bl2 xm.bl3 xm.bl4 xm.bl5 xm.bl6 xm.bl7 xm.bl8 xm.bl9 xm.bl10 xm.bl11 xm.bl12 xm.bl13 xm.bl14 xm.bl15
-+ xm.blb0 xm.blb1 xm.blb2 xm.blb3 xm.blb4 xm.blb5 xm.blb6 xm.blb7 xm.blb8 xm.blb9 xm.blb10 xm.blb11 xm.blb12 xm.blb13 xm.blb14 xm.blb15 0 puf_array_wires
 xwp xm.pch xm.ftg xm.vddc xm.vddp xm.xpre.pg xm.xpre.clr xm.xdec.rd xm.xdec.eqb 0 puf_periphery_wires
 xws xm.sae 0 puf_sense_wires
 
@@ -67,80 +64,80 @@ cd15 dout15 0 20f
 * STORED WORDS
 * Row 5 holds 0xA5C3 and row 6 its complement, so every bit toggles between the two reads.
 * The output latches start at the complement of row 5 for the same reason.
-.ic v(xm.xarr.xr5.xc0.q)={vdd} v(xm.xarr.xr5.xc0.qb)=0 v(xm.xarr.xr5.xc1.q)={vdd} v(xm.xarr.xr5.xc1.qb)=0
-+ v(xm.xarr.xr5.xc2.q)=0 v(xm.xarr.xr5.xc2.qb)={vdd} v(xm.xarr.xr5.xc3.q)=0 v(xm.xarr.xr5.xc3.qb)={vdd}
-+ v(xm.xarr.xr5.xc4.q)=0 v(xm.xarr.xr5.xc4.qb)={vdd} v(xm.xarr.xr5.xc5.q)=0 v(xm.xarr.xr5.xc5.qb)={vdd}
-+ v(xm.xarr.xr5.xc6.q)={vdd} v(xm.xarr.xr5.xc6.qb)=0 v(xm.xarr.xr5.xc7.q)={vdd} v(xm.xarr.xr5.xc7.qb)=0
-+ v(xm.xarr.xr5.xc8.q)={vdd} v(xm.xarr.xr5.xc8.qb)=0 v(xm.xarr.xr5.xc9.q)=0 v(xm.xarr.xr5.xc9.qb)={vdd}
-+ v(xm.xarr.xr5.xc10.q)={vdd} v(xm.xarr.xr5.xc10.qb)=0 v(xm.xarr.xr5.xc11.q)=0 v(xm.xarr.xr5.xc11.qb)={vdd}
-+ v(xm.xarr.xr5.xc12.q)=0 v(xm.xarr.xr5.xc12.qb)={vdd} v(xm.xarr.xr5.xc13.q)={vdd} v(xm.xarr.xr5.xc13.qb)=0
-+ v(xm.xarr.xr5.xc14.q)=0 v(xm.xarr.xr5.xc14.qb)={vdd} v(xm.xarr.xr5.xc15.q)={vdd} v(xm.xarr.xr5.xc15.qb)=0
-.ic v(xm.xarr.xr6.xc0.q)=0 v(xm.xarr.xr6.xc0.qb)={vdd} v(xm.xarr.xr6.xc1.q)=0 v(xm.xarr.xr6.xc1.qb)={vdd}
-+ v(xm.xarr.xr6.xc2.q)={vdd} v(xm.xarr.xr6.xc2.qb)=0 v(xm.xarr.xr6.xc3.q)={vdd} v(xm.xarr.xr6.xc3.qb)=0
-+ v(xm.xarr.xr6.xc4.q)={vdd} v(xm.xarr.xr6.xc4.qb)=0 v(xm.xarr.xr6.xc5.q)={vdd} v(xm.xarr.xr6.xc5.qb)=0
-+ v(xm.xarr.xr6.xc6.q)=0 v(xm.xarr.xr6.xc6.qb)={vdd} v(xm.xarr.xr6.xc7.q)=0 v(xm.xarr.xr6.xc7.qb)={vdd}
-+ v(xm.xarr.xr6.xc8.q)=0 v(xm.xarr.xr6.xc8.qb)={vdd} v(xm.xarr.xr6.xc9.q)={vdd} v(xm.xarr.xr6.xc9.qb)=0
-+ v(xm.xarr.xr6.xc10.q)=0 v(xm.xarr.xr6.xc10.qb)={vdd} v(xm.xarr.xr6.xc11.q)={vdd} v(xm.xarr.xr6.xc11.qb)=0
-+ v(xm.xarr.xr6.xc12.q)={vdd} v(xm.xarr.xr6.xc12.qb)=0 v(xm.xarr.xr6.xc13.q)=0 v(xm.xarr.xr6.xc13.qb)={vdd}
-+ v(xm.xarr.xr6.xc14.q)={vdd} v(xm.xarr.xr6.xc14.qb)=0 v(xm.xarr.xr6.xc15.q)=0 v(xm.xarr.xr6.xc15.qb)={vdd}
+.ic v(xm.xarr.xr5_xc0_q)={vdd} v(xm.xarr.xr5_xc0_qb)=0 v(xm.xarr.xr5_xc1_q)={vdd} v(xm.xarr.xr5_xc1_qb)=0
++ v(xm.xarr.xr5_xc2_q)=0 v(xm.xarr.xr5_xc2_qb)={vdd} v(xm.xarr.xr5_xc3_q)=0 v(xm.xarr.xr5_xc3_qb)={vdd}
++ v(xm.xarr.xr5_xc4_q)=0 v(xm.xarr.xr5_xc4_qb)={vdd} v(xm.xarr.xr5_xc5_q)=0 v(xm.xarr.xr5_xc5_qb)={vdd}
++ v(xm.xarr.xr5_xc6_q)={vdd} v(xm.xarr.xr5_xc6_qb)=0 v(xm.xarr.xr5_xc7_q)={vdd} v(xm.xarr.xr5_xc7_qb)=0
++ v(xm.xarr.xr5_xc8_q)={vdd} v(xm.xarr.xr5_xc8_qb)=0 v(xm.xarr.xr5_xc9_q)=0 v(xm.xarr.xr5_xc9_qb)={vdd}
++ v(xm.xarr.xr5_xc10_q)={vdd} v(xm.xarr.xr5_xc10_qb)=0 v(xm.xarr.xr5_xc11_q)=0 v(xm.xarr.xr5_xc11_qb)={vdd}
++ v(xm.xarr.xr5_xc12_q)=0 v(xm.xarr.xr5_xc12_qb)={vdd} v(xm.xarr.xr5_xc13_q)={vdd} v(xm.xarr.xr5_xc13_qb)=0
++ v(xm.xarr.xr5_xc14_q)=0 v(xm.xarr.xr5_xc14_qb)={vdd} v(xm.xarr.xr5_xc15_q)={vdd} v(xm.xarr.xr5_xc15_qb)=0
+.ic v(xm.xarr.xr6_xc0_q)=0 v(xm.xarr.xr6_xc0_qb)={vdd} v(xm.xarr.xr6_xc1_q)=0 v(xm.xarr.xr6_xc1_qb)={vdd}
++ v(xm.xarr.xr6_xc2_q)={vdd} v(xm.xarr.xr6_xc2_qb)=0 v(xm.xarr.xr6_xc3_q)={vdd} v(xm.xarr.xr6_xc3_qb)=0
++ v(xm.xarr.xr6_xc4_q)={vdd} v(xm.xarr.xr6_xc4_qb)=0 v(xm.xarr.xr6_xc5_q)={vdd} v(xm.xarr.xr6_xc5_qb)=0
++ v(xm.xarr.xr6_xc6_q)=0 v(xm.xarr.xr6_xc6_qb)={vdd} v(xm.xarr.xr6_xc7_q)=0 v(xm.xarr.xr6_xc7_qb)={vdd}
++ v(xm.xarr.xr6_xc8_q)=0 v(xm.xarr.xr6_xc8_qb)={vdd} v(xm.xarr.xr6_xc9_q)={vdd} v(xm.xarr.xr6_xc9_qb)=0
++ v(xm.xarr.xr6_xc10_q)=0 v(xm.xarr.xr6_xc10_qb)={vdd} v(xm.xarr.xr6_xc11_q)={vdd} v(xm.xarr.xr6_xc11_qb)=0
++ v(xm.xarr.xr6_xc12_q)={vdd} v(xm.xarr.xr6_xc12_qb)=0 v(xm.xarr.xr6_xc13_q)=0 v(xm.xarr.xr6_xc13_qb)={vdd}
++ v(xm.xarr.xr6_xc14_q)={vdd} v(xm.xarr.xr6_xc14_qb)=0 v(xm.xarr.xr6_xc15_q)=0 v(xm.xarr.xr6_xc15_qb)={vdd}
 * The other rows hold a checkerboard, so that no latch starts at its metastable point and
 * draws a crowbar current that the read does not.
-.ic v(xm.xarr.xr0.xc0.q)=0 v(xm.xarr.xr0.xc0.qb)={vdd} v(xm.xarr.xr0.xc1.q)={vdd} v(xm.xarr.xr0.xc1.qb)=0 v(xm.xarr.xr0.xc2.q)=0 v(xm.xarr.xr0.xc2.qb)={vdd} v(xm.xarr.xr0.xc3.q)={vdd} v(xm.xarr.xr0.xc3.qb)=0
-+ v(xm.xarr.xr0.xc4.q)=0 v(xm.xarr.xr0.xc4.qb)={vdd} v(xm.xarr.xr0.xc5.q)={vdd} v(xm.xarr.xr0.xc5.qb)=0 v(xm.xarr.xr0.xc6.q)=0 v(xm.xarr.xr0.xc6.qb)={vdd} v(xm.xarr.xr0.xc7.q)={vdd} v(xm.xarr.xr0.xc7.qb)=0
-+ v(xm.xarr.xr0.xc8.q)=0 v(xm.xarr.xr0.xc8.qb)={vdd} v(xm.xarr.xr0.xc9.q)={vdd} v(xm.xarr.xr0.xc9.qb)=0 v(xm.xarr.xr0.xc10.q)=0 v(xm.xarr.xr0.xc10.qb)={vdd} v(xm.xarr.xr0.xc11.q)={vdd} v(xm.xarr.xr0.xc11.qb)=0
-+ v(xm.xarr.xr0.xc12.q)=0 v(xm.xarr.xr0.xc12.qb)={vdd} v(xm.xarr.xr0.xc13.q)={vdd} v(xm.xarr.xr0.xc13.qb)=0 v(xm.xarr.xr0.xc14.q)=0 v(xm.xarr.xr0.xc14.qb)={vdd} v(xm.xarr.xr0.xc15.q)={vdd} v(xm.xarr.xr0.xc15.qb)=0
-.ic v(xm.xarr.xr1.xc0.q)={vdd} v(xm.xarr.xr1.xc0.qb)=0 v(xm.xarr.xr1.xc1.q)=0 v(xm.xarr.xr1.xc1.qb)={vdd} v(xm.xarr.xr1.xc2.q)={vdd} v(xm.xarr.xr1.xc2.qb)=0 v(xm.xarr.xr1.xc3.q)=0 v(xm.xarr.xr1.xc3.qb)={vdd}
-+ v(xm.xarr.xr1.xc4.q)={vdd} v(xm.xarr.xr1.xc4.qb)=0 v(xm.xarr.xr1.xc5.q)=0 v(xm.xarr.xr1.xc5.qb)={vdd} v(xm.xarr.xr1.xc6.q)={vdd} v(xm.xarr.xr1.xc6.qb)=0 v(xm.xarr.xr1.xc7.q)=0 v(xm.xarr.xr1.xc7.qb)={vdd}
-+ v(xm.xarr.xr1.xc8.q)={vdd} v(xm.xarr.xr1.xc8.qb)=0 v(xm.xarr.xr1.xc9.q)=0 v(xm.xarr.xr1.xc9.qb)={vdd} v(xm.xarr.xr1.xc10.q)={vdd} v(xm.xarr.xr1.xc10.qb)=0 v(xm.xarr.xr1.xc11.q)=0 v(xm.xarr.xr1.xc11.qb)={vdd}
-+ v(xm.xarr.xr1.xc12.q)={vdd} v(xm.xarr.xr1.xc12.qb)=0 v(xm.xarr.xr1.xc13.q)=0 v(xm.xarr.xr1.xc13.qb)={vdd} v(xm.xarr.xr1.xc14.q)={vdd} v(xm.xarr.xr1.xc14.qb)=0 v(xm.xarr.xr1.xc15.q)=0 v(xm.xarr.xr1.xc15.qb)={vdd}
-.ic v(xm.xarr.xr2.xc0.q)=0 v(xm.xarr.xr2.xc0.qb)={vdd} v(xm.xarr.xr2.xc1.q)={vdd} v(xm.xarr.xr2.xc1.qb)=0 v(xm.xarr.xr2.xc2.q)=0 v(xm.xarr.xr2.xc2.qb)={vdd} v(xm.xarr.xr2.xc3.q)={vdd} v(xm.xarr.xr2.xc3.qb)=0
-+ v(xm.xarr.xr2.xc4.q)=0 v(xm.xarr.xr2.xc4.qb)={vdd} v(xm.xarr.xr2.xc5.q)={vdd} v(xm.xarr.xr2.xc5.qb)=0 v(xm.xarr.xr2.xc6.q)=0 v(xm.xarr.xr2.xc6.qb)={vdd} v(xm.xarr.xr2.xc7.q)={vdd} v(xm.xarr.xr2.xc7.qb)=0
-+ v(xm.xarr.xr2.xc8.q)=0 v(xm.xarr.xr2.xc8.qb)={vdd} v(xm.xarr.xr2.xc9.q)={vdd} v(xm.xarr.xr2.xc9.qb)=0 v(xm.xarr.xr2.xc10.q)=0 v(xm.xarr.xr2.xc10.qb)={vdd} v(xm.xarr.xr2.xc11.q)={vdd} v(xm.xarr.xr2.xc11.qb)=0
-+ v(xm.xarr.xr2.xc12.q)=0 v(xm.xarr.xr2.xc12.qb)={vdd} v(xm.xarr.xr2.xc13.q)={vdd} v(xm.xarr.xr2.xc13.qb)=0 v(xm.xarr.xr2.xc14.q)=0 v(xm.xarr.xr2.xc14.qb)={vdd} v(xm.xarr.xr2.xc15.q)={vdd} v(xm.xarr.xr2.xc15.qb)=0
-.ic v(xm.xarr.xr3.xc0.q)={vdd} v(xm.xarr.xr3.xc0.qb)=0 v(xm.xarr.xr3.xc1.q)=0 v(xm.xarr.xr3.xc1.qb)={vdd} v(xm.xarr.xr3.xc2.q)={vdd} v(xm.xarr.xr3.xc2.qb)=0 v(xm.xarr.xr3.xc3.q)=0 v(xm.xarr.xr3.xc3.qb)={vdd}
-+ v(xm.xarr.xr3.xc4.q)={vdd} v(xm.xarr.xr3.xc4.qb)=0 v(xm.xarr.xr3.xc5.q)=0 v(xm.xarr.xr3.xc5.qb)={vdd} v(xm.xarr.xr3.xc6.q)={vdd} v(xm.xarr.xr3.xc6.qb)=0 v(xm.xarr.xr3.xc7.q)=0 v(xm.xarr.xr3.xc7.qb)={vdd}
-+ v(xm.xarr.xr3.xc8.q)={vdd} v(xm.xarr.xr3.xc8.qb)=0 v(xm.xarr.xr3.xc9.q)=0 v(xm.xarr.xr3.xc9.qb)={vdd} v(xm.xarr.xr3.xc10.q)={vdd} v(xm.xarr.xr3.xc10.qb)=0 v(xm.xarr.xr3.xc11.q)=0 v(xm.xarr.xr3.xc11.qb)={vdd}
-+ v(xm.xarr.xr3.xc12.q)={vdd} v(xm.xarr.xr3.xc12.qb)=0 v(xm.xarr.xr3.xc13.q)=0 v(xm.xarr.xr3.xc13.qb)={vdd} v(xm.xarr.xr3.xc14.q)={vdd} v(xm.xarr.xr3.xc14.qb)=0 v(xm.xarr.xr3.xc15.q)=0 v(xm.xarr.xr3.xc15.qb)={vdd}
-.ic v(xm.xarr.xr4.xc0.q)=0 v(xm.xarr.xr4.xc0.qb)={vdd} v(xm.xarr.xr4.xc1.q)={vdd} v(xm.xarr.xr4.xc1.qb)=0 v(xm.xarr.xr4.xc2.q)=0 v(xm.xarr.xr4.xc2.qb)={vdd} v(xm.xarr.xr4.xc3.q)={vdd} v(xm.xarr.xr4.xc3.qb)=0
-+ v(xm.xarr.xr4.xc4.q)=0 v(xm.xarr.xr4.xc4.qb)={vdd} v(xm.xarr.xr4.xc5.q)={vdd} v(xm.xarr.xr4.xc5.qb)=0 v(xm.xarr.xr4.xc6.q)=0 v(xm.xarr.xr4.xc6.qb)={vdd} v(xm.xarr.xr4.xc7.q)={vdd} v(xm.xarr.xr4.xc7.qb)=0
-+ v(xm.xarr.xr4.xc8.q)=0 v(xm.xarr.xr4.xc8.qb)={vdd} v(xm.xarr.xr4.xc9.q)={vdd} v(xm.xarr.xr4.xc9.qb)=0 v(xm.xarr.xr4.xc10.q)=0 v(xm.xarr.xr4.xc10.qb)={vdd} v(xm.xarr.xr4.xc11.q)={vdd} v(xm.xarr.xr4.xc11.qb)=0
-+ v(xm.xarr.xr4.xc12.q)=0 v(xm.xarr.xr4.xc12.qb)={vdd} v(xm.xarr.xr4.xc13.q)={vdd} v(xm.xarr.xr4.xc13.qb)=0 v(xm.xarr.xr4.xc14.q)=0 v(xm.xarr.xr4.xc14.qb)={vdd} v(xm.xarr.xr4.xc15.q)={vdd} v(xm.xarr.xr4.xc15.qb)=0
-.ic v(xm.xarr.xr7.xc0.q)={vdd} v(xm.xarr.xr7.xc0.qb)=0 v(xm.xarr.xr7.xc1.q)=0 v(xm.xarr.xr7.xc1.qb)={vdd} v(xm.xarr.xr7.xc2.q)={vdd} v(xm.xarr.xr7.xc2.qb)=0 v(xm.xarr.xr7.xc3.q)=0 v(xm.xarr.xr7.xc3.qb)={vdd}
-+ v(xm.xarr.xr7.xc4.q)={vdd} v(xm.xarr.xr7.xc4.qb)=0 v(xm.xarr.xr7.xc5.q)=0 v(xm.xarr.xr7.xc5.qb)={vdd} v(xm.xarr.xr7.xc6.q)={vdd} v(xm.xarr.xr7.xc6.qb)=0 v(xm.xarr.xr7.xc7.q)=0 v(xm.xarr.xr7.xc7.qb)={vdd}
-+ v(xm.xarr.xr7.xc8.q)={vdd} v(xm.xarr.xr7.xc8.qb)=0 v(xm.xarr.xr7.xc9.q)=0 v(xm.xarr.xr7.xc9.qb)={vdd} v(xm.xarr.xr7.xc10.q)={vdd} v(xm.xarr.xr7.xc10.qb)=0 v(xm.xarr.xr7.xc11.q)=0 v(xm.xarr.xr7.xc11.qb)={vdd}
-+ v(xm.xarr.xr7.xc12.q)={vdd} v(xm.xarr.xr7.xc12.qb)=0 v(xm.xarr.xr7.xc13.q)=0 v(xm.xarr.xr7.xc13.qb)={vdd} v(xm.xarr.xr7.xc14.q)={vdd} v(xm.xarr.xr7.xc14.qb)=0 v(xm.xarr.xr7.xc15.q)=0 v(xm.xarr.xr7.xc15.qb)={vdd}
-.ic v(xm.xarr.xr8.xc0.q)=0 v(xm.xarr.xr8.xc0.qb)={vdd} v(xm.xarr.xr8.xc1.q)={vdd} v(xm.xarr.xr8.xc1.qb)=0 v(xm.xarr.xr8.xc2.q)=0 v(xm.xarr.xr8.xc2.qb)={vdd} v(xm.xarr.xr8.xc3.q)={vdd} v(xm.xarr.xr8.xc3.qb)=0
-+ v(xm.xarr.xr8.xc4.q)=0 v(xm.xarr.xr8.xc4.qb)={vdd} v(xm.xarr.xr8.xc5.q)={vdd} v(xm.xarr.xr8.xc5.qb)=0 v(xm.xarr.xr8.xc6.q)=0 v(xm.xarr.xr8.xc6.qb)={vdd} v(xm.xarr.xr8.xc7.q)={vdd} v(xm.xarr.xr8.xc7.qb)=0
-+ v(xm.xarr.xr8.xc8.q)=0 v(xm.xarr.xr8.xc8.qb)={vdd} v(xm.xarr.xr8.xc9.q)={vdd} v(xm.xarr.xr8.xc9.qb)=0 v(xm.xarr.xr8.xc10.q)=0 v(xm.xarr.xr8.xc10.qb)={vdd} v(xm.xarr.xr8.xc11.q)={vdd} v(xm.xarr.xr8.xc11.qb)=0
-+ v(xm.xarr.xr8.xc12.q)=0 v(xm.xarr.xr8.xc12.qb)={vdd} v(xm.xarr.xr8.xc13.q)={vdd} v(xm.xarr.xr8.xc13.qb)=0 v(xm.xarr.xr8.xc14.q)=0 v(xm.xarr.xr8.xc14.qb)={vdd} v(xm.xarr.xr8.xc15.q)={vdd} v(xm.xarr.xr8.xc15.qb)=0
-.ic v(xm.xarr.xr9.xc0.q)={vdd} v(xm.xarr.xr9.xc0.qb)=0 v(xm.xarr.xr9.xc1.q)=0 v(xm.xarr.xr9.xc1.qb)={vdd} v(xm.xarr.xr9.xc2.q)={vdd} v(xm.xarr.xr9.xc2.qb)=0 v(xm.xarr.xr9.xc3.q)=0 v(xm.xarr.xr9.xc3.qb)={vdd}
-+ v(xm.xarr.xr9.xc4.q)={vdd} v(xm.xarr.xr9.xc4.qb)=0 v(xm.xarr.xr9.xc5.q)=0 v(xm.xarr.xr9.xc5.qb)={vdd} v(xm.xarr.xr9.xc6.q)={vdd} v(xm.xarr.xr9.xc6.qb)=0 v(xm.xarr.xr9.xc7.q)=0 v(xm.xarr.xr9.xc7.qb)={vdd}
-+ v(xm.xarr.xr9.xc8.q)={vdd} v(xm.xarr.xr9.xc8.qb)=0 v(xm.xarr.xr9.xc9.q)=0 v(xm.xarr.xr9.xc9.qb)={vdd} v(xm.xarr.xr9.xc10.q)={vdd} v(xm.xarr.xr9.xc10.qb)=0 v(xm.xarr.xr9.xc11.q)=0 v(xm.xarr.xr9.xc11.qb)={vdd}
-+ v(xm.xarr.xr9.xc12.q)={vdd} v(xm.xarr.xr9.xc12.qb)=0 v(xm.xarr.xr9.xc13.q)=0 v(xm.xarr.xr9.xc13.qb)={vdd} v(xm.xarr.xr9.xc14.q)={vdd} v(xm.xarr.xr9.xc14.qb)=0 v(xm.xarr.xr9.xc15.q)=0 v(xm.xarr.xr9.xc15.qb)={vdd}
-.ic v(xm.xarr.xr10.xc0.q)=0 v(xm.xarr.xr10.xc0.qb)={vdd} v(xm.xarr.xr10.xc1.q)={vdd} v(xm.xarr.xr10.xc1.qb)=0 v(xm.xarr.xr10.xc2.q)=0 v(xm.xarr.xr10.xc2.qb)={vdd} v(xm.xarr.xr10.xc3.q)={vdd} v(xm.xarr.xr10.xc3.qb)=0
-+ v(xm.xarr.xr10.xc4.q)=0 v(xm.xarr.xr10.xc4.qb)={vdd} v(xm.xarr.xr10.xc5.q)={vdd} v(xm.xarr.xr10.xc5.qb)=0 v(xm.xarr.xr10.xc6.q)=0 v(xm.xarr.xr10.xc6.qb)={vdd} v(xm.xarr.xr10.xc7.q)={vdd} v(xm.xarr.xr10.xc7.qb)=0
-+ v(xm.xarr.xr10.xc8.q)=0 v(xm.xarr.xr10.xc8.qb)={vdd} v(xm.xarr.xr10.xc9.q)={vdd} v(xm.xarr.xr10.xc9.qb)=0 v(xm.xarr.xr10.xc10.q)=0 v(xm.xarr.xr10.xc10.qb)={vdd} v(xm.xarr.xr10.xc11.q)={vdd} v(xm.xarr.xr10.xc11.qb)=0
-+ v(xm.xarr.xr10.xc12.q)=0 v(xm.xarr.xr10.xc12.qb)={vdd} v(xm.xarr.xr10.xc13.q)={vdd} v(xm.xarr.xr10.xc13.qb)=0 v(xm.xarr.xr10.xc14.q)=0 v(xm.xarr.xr10.xc14.qb)={vdd} v(xm.xarr.xr10.xc15.q)={vdd} v(xm.xarr.xr10.xc15.qb)=0
-.ic v(xm.xarr.xr11.xc0.q)={vdd} v(xm.xarr.xr11.xc0.qb)=0 v(xm.xarr.xr11.xc1.q)=0 v(xm.xarr.xr11.xc1.qb)={vdd} v(xm.xarr.xr11.xc2.q)={vdd} v(xm.xarr.xr11.xc2.qb)=0 v(xm.xarr.xr11.xc3.q)=0 v(xm.xarr.xr11.xc3.qb)={vdd}
-+ v(xm.xarr.xr11.xc4.q)={vdd} v(xm.xarr.xr11.xc4.qb)=0 v(xm.xarr.xr11.xc5.q)=0 v(xm.xarr.xr11.xc5.qb)={vdd} v(xm.xarr.xr11.xc6.q)={vdd} v(xm.xarr.xr11.xc6.qb)=0 v(xm.xarr.xr11.xc7.q)=0 v(xm.xarr.xr11.xc7.qb)={vdd}
-+ v(xm.xarr.xr11.xc8.q)={vdd} v(xm.xarr.xr11.xc8.qb)=0 v(xm.xarr.xr11.xc9.q)=0 v(xm.xarr.xr11.xc9.qb)={vdd} v(xm.xarr.xr11.xc10.q)={vdd} v(xm.xarr.xr11.xc10.qb)=0 v(xm.xarr.xr11.xc11.q)=0 v(xm.xarr.xr11.xc11.qb)={vdd}
-+ v(xm.xarr.xr11.xc12.q)={vdd} v(xm.xarr.xr11.xc12.qb)=0 v(xm.xarr.xr11.xc13.q)=0 v(xm.xarr.xr11.xc13.qb)={vdd} v(xm.xarr.xr11.xc14.q)={vdd} v(xm.xarr.xr11.xc14.qb)=0 v(xm.xarr.xr11.xc15.q)=0 v(xm.xarr.xr11.xc15.qb)={vdd}
-.ic v(xm.xarr.xr12.xc0.q)=0 v(xm.xarr.xr12.xc0.qb)={vdd} v(xm.xarr.xr12.xc1.q)={vdd} v(xm.xarr.xr12.xc1.qb)=0 v(xm.xarr.xr12.xc2.q)=0 v(xm.xarr.xr12.xc2.qb)={vdd} v(xm.xarr.xr12.xc3.q)={vdd} v(xm.xarr.xr12.xc3.qb)=0
-+ v(xm.xarr.xr12.xc4.q)=0 v(xm.xarr.xr12.xc4.qb)={vdd} v(xm.xarr.xr12.xc5.q)={vdd} v(xm.xarr.xr12.xc5.qb)=0 v(xm.xarr.xr12.xc6.q)=0 v(xm.xarr.xr12.xc6.qb)={vdd} v(xm.xarr.xr12.xc7.q)={vdd} v(xm.xarr.xr12.xc7.qb)=0
-+ v(xm.xarr.xr12.xc8.q)=0 v(xm.xarr.xr12.xc8.qb)={vdd} v(xm.xarr.xr12.xc9.q)={vdd} v(xm.xarr.xr12.xc9.qb)=0 v(xm.xarr.xr12.xc10.q)=0 v(xm.xarr.xr12.xc10.qb)={vdd} v(xm.xarr.xr12.xc11.q)={vdd} v(xm.xarr.xr12.xc11.qb)=0
-+ v(xm.xarr.xr12.xc12.q)=0 v(xm.xarr.xr12.xc12.qb)={vdd} v(xm.xarr.xr12.xc13.q)={vdd} v(xm.xarr.xr12.xc13.qb)=0 v(xm.xarr.xr12.xc14.q)=0 v(xm.xarr.xr12.xc14.qb)={vdd} v(xm.xarr.xr12.xc15.q)={vdd} v(xm.xarr.xr12.xc15.qb)=0
-.ic v(xm.xarr.xr13.xc0.q)={vdd} v(xm.xarr.xr13.xc0.qb)=0 v(xm.xarr.xr13.xc1.q)=0 v(xm.xarr.xr13.xc1.qb)={vdd} v(xm.xarr.xr13.xc2.q)={vdd} v(xm.xarr.xr13.xc2.qb)=0 v(xm.xarr.xr13.xc3.q)=0 v(xm.xarr.xr13.xc3.qb)={vdd}
-+ v(xm.xarr.xr13.xc4.q)={vdd} v(xm.xarr.xr13.xc4.qb)=0 v(xm.xarr.xr13.xc5.q)=0 v(xm.xarr.xr13.xc5.qb)={vdd} v(xm.xarr.xr13.xc6.q)={vdd} v(xm.xarr.xr13.xc6.qb)=0 v(xm.xarr.xr13.xc7.q)=0 v(xm.xarr.xr13.xc7.qb)={vdd}
-+ v(xm.xarr.xr13.xc8.q)={vdd} v(xm.xarr.xr13.xc8.qb)=0 v(xm.xarr.xr13.xc9.q)=0 v(xm.xarr.xr13.xc9.qb)={vdd} v(xm.xarr.xr13.xc10.q)={vdd} v(xm.xarr.xr13.xc10.qb)=0 v(xm.xarr.xr13.xc11.q)=0 v(xm.xarr.xr13.xc11.qb)={vdd}
-+ v(xm.xarr.xr13.xc12.q)={vdd} v(xm.xarr.xr13.xc12.qb)=0 v(xm.xarr.xr13.xc13.q)=0 v(xm.xarr.xr13.xc13.qb)={vdd} v(xm.xarr.xr13.xc14.q)={vdd} v(xm.xarr.xr13.xc14.qb)=0 v(xm.xarr.xr13.xc15.q)=0 v(xm.xarr.xr13.xc15.qb)={vdd}
-.ic v(xm.xarr.xr14.xc0.q)=0 v(xm.xarr.xr14.xc0.qb)={vdd} v(xm.xarr.xr14.xc1.q)={vdd} v(xm.xarr.xr14.xc1.qb)=0 v(xm.xarr.xr14.xc2.q)=0 v(xm.xarr.xr14.xc2.qb)={vdd} v(xm.xarr.xr14.xc3.q)={vdd} v(xm.xarr.xr14.xc3.qb)=0
-+ v(xm.xarr.xr14.xc4.q)=0 v(xm.xarr.xr14.xc4.qb)={vdd} v(xm.xarr.xr14.xc5.q)={vdd} v(xm.xarr.xr14.xc5.qb)=0 v(xm.xarr.xr14.xc6.q)=0 v(xm.xarr.xr14.xc6.qb)={vdd} v(xm.xarr.xr14.xc7.q)={vdd} v(xm.xarr.xr14.xc7.qb)=0
-+ v(xm.xarr.xr14.xc8.q)=0 v(xm.xarr.xr14.xc8.qb)={vdd} v(xm.xarr.xr14.xc9.q)={vdd} v(xm.xarr.xr14.xc9.qb)=0 v(xm.xarr.xr14.xc10.q)=0 v(xm.xarr.xr14.xc10.qb)={vdd} v(xm.xarr.xr14.xc11.q)={vdd} v(xm.xarr.xr14.xc11.qb)=0
-+ v(xm.xarr.xr14.xc12.q)=0 v(xm.xarr.xr14.xc12.qb)={vdd} v(xm.xarr.xr14.xc13.q)={vdd} v(xm.xarr.xr14.xc13.qb)=0 v(xm.xarr.xr14.xc14.q)=0 v(xm.xarr.xr14.xc14.qb)={vdd} v(xm.xarr.xr14.xc15.q)={vdd} v(xm.xarr.xr14.xc15.qb)=0
-.ic v(xm.xarr.xr15.xc0.q)={vdd} v(xm.xarr.xr15.xc0.qb)=0 v(xm.xarr.xr15.xc1.q)=0 v(xm.xarr.xr15.xc1.qb)={vdd} v(xm.xarr.xr15.xc2.q)={vdd} v(xm.xarr.xr15.xc2.qb)=0 v(xm.xarr.xr15.xc3.q)=0 v(xm.xarr.xr15.xc3.qb)={vdd}
-+ v(xm.xarr.xr15.xc4.q)={vdd} v(xm.xarr.xr15.xc4.qb)=0 v(xm.xarr.xr15.xc5.q)=0 v(xm.xarr.xr15.xc5.qb)={vdd} v(xm.xarr.xr15.xc6.q)={vdd} v(xm.xarr.xr15.xc6.qb)=0 v(xm.xarr.xr15.xc7.q)=0 v(xm.xarr.xr15.xc7.qb)={vdd}
-+ v(xm.xarr.xr15.xc8.q)={vdd} v(xm.xarr.xr15.xc8.qb)=0 v(xm.xarr.xr15.xc9.q)=0 v(xm.xarr.xr15.xc9.qb)={vdd} v(xm.xarr.xr15.xc10.q)={vdd} v(xm.xarr.xr15.xc10.qb)=0 v(xm.xarr.xr15.xc11.q)=0 v(xm.xarr.xr15.xc11.qb)={vdd}
-+ v(xm.xarr.xr15.xc12.q)={vdd} v(xm.xarr.xr15.xc12.qb)=0 v(xm.xarr.xr15.xc13.q)=0 v(xm.xarr.xr15.xc13.qb)={vdd} v(xm.xarr.xr15.xc14.q)={vdd} v(xm.xarr.xr15.xc14.qb)=0 v(xm.xarr.xr15.xc15.q)=0 v(xm.xarr.xr15.xc15.qb)={vdd}
+.ic v(xm.xarr.xr0_xc0_q)=0 v(xm.xarr.xr0_xc0_qb)={vdd} v(xm.xarr.xr0_xc1_q)={vdd} v(xm.xarr.xr0_xc1_qb)=0 v(xm.xarr.xr0_xc2_q)=0 v(xm.xarr.xr0_xc2_qb)={vdd} v(xm.xarr.xr0_xc3_q)={vdd} v(xm.xarr.xr0_xc3_qb)=0
++ v(xm.xarr.xr0_xc4_q)=0 v(xm.xarr.xr0_xc4_qb)={vdd} v(xm.xarr.xr0_xc5_q)={vdd} v(xm.xarr.xr0_xc5_qb)=0 v(xm.xarr.xr0_xc6_q)=0 v(xm.xarr.xr0_xc6_qb)={vdd} v(xm.xarr.xr0_xc7_q)={vdd} v(xm.xarr.xr0_xc7_qb)=0
++ v(xm.xarr.xr0_xc8_q)=0 v(xm.xarr.xr0_xc8_qb)={vdd} v(xm.xarr.xr0_xc9_q)={vdd} v(xm.xarr.xr0_xc9_qb)=0 v(xm.xarr.xr0_xc10_q)=0 v(xm.xarr.xr0_xc10_qb)={vdd} v(xm.xarr.xr0_xc11_q)={vdd} v(xm.xarr.xr0_xc11_qb)=0
++ v(xm.xarr.xr0_xc12_q)=0 v(xm.xarr.xr0_xc12_qb)={vdd} v(xm.xarr.xr0_xc13_q)={vdd} v(xm.xarr.xr0_xc13_qb)=0 v(xm.xarr.xr0_xc14_q)=0 v(xm.xarr.xr0_xc14_qb)={vdd} v(xm.xarr.xr0_xc15_q)={vdd} v(xm.xarr.xr0_xc15_qb)=0
+.ic v(xm.xarr.xr1_xc0_q)={vdd} v(xm.xarr.xr1_xc0_qb)=0 v(xm.xarr.xr1_xc1_q)=0 v(xm.xarr.xr1_xc1_qb)={vdd} v(xm.xarr.xr1_xc2_q)={vdd} v(xm.xarr.xr1_xc2_qb)=0 v(xm.xarr.xr1_xc3_q)=0 v(xm.xarr.xr1_xc3_qb)={vdd}
++ v(xm.xarr.xr1_xc4_q)={vdd} v(xm.xarr.xr1_xc4_qb)=0 v(xm.xarr.xr1_xc5_q)=0 v(xm.xarr.xr1_xc5_qb)={vdd} v(xm.xarr.xr1_xc6_q)={vdd} v(xm.xarr.xr1_xc6_qb)=0 v(xm.xarr.xr1_xc7_q)=0 v(xm.xarr.xr1_xc7_qb)={vdd}
++ v(xm.xarr.xr1_xc8_q)={vdd} v(xm.xarr.xr1_xc8_qb)=0 v(xm.xarr.xr1_xc9_q)=0 v(xm.xarr.xr1_xc9_qb)={vdd} v(xm.xarr.xr1_xc10_q)={vdd} v(xm.xarr.xr1_xc10_qb)=0 v(xm.xarr.xr1_xc11_q)=0 v(xm.xarr.xr1_xc11_qb)={vdd}
++ v(xm.xarr.xr1_xc12_q)={vdd} v(xm.xarr.xr1_xc12_qb)=0 v(xm.xarr.xr1_xc13_q)=0 v(xm.xarr.xr1_xc13_qb)={vdd} v(xm.xarr.xr1_xc14_q)={vdd} v(xm.xarr.xr1_xc14_qb)=0 v(xm.xarr.xr1_xc15_q)=0 v(xm.xarr.xr1_xc15_qb)={vdd}
+.ic v(xm.xarr.xr2_xc0_q)=0 v(xm.xarr.xr2_xc0_qb)={vdd} v(xm.xarr.xr2_xc1_q)={vdd} v(xm.xarr.xr2_xc1_qb)=0 v(xm.xarr.xr2_xc2_q)=0 v(xm.xarr.xr2_xc2_qb)={vdd} v(xm.xarr.xr2_xc3_q)={vdd} v(xm.xarr.xr2_xc3_qb)=0
++ v(xm.xarr.xr2_xc4_q)=0 v(xm.xarr.xr2_xc4_qb)={vdd} v(xm.xarr.xr2_xc5_q)={vdd} v(xm.xarr.xr2_xc5_qb)=0 v(xm.xarr.xr2_xc6_q)=0 v(xm.xarr.xr2_xc6_qb)={vdd} v(xm.xarr.xr2_xc7_q)={vdd} v(xm.xarr.xr2_xc7_qb)=0
++ v(xm.xarr.xr2_xc8_q)=0 v(xm.xarr.xr2_xc8_qb)={vdd} v(xm.xarr.xr2_xc9_q)={vdd} v(xm.xarr.xr2_xc9_qb)=0 v(xm.xarr.xr2_xc10_q)=0 v(xm.xarr.xr2_xc10_qb)={vdd} v(xm.xarr.xr2_xc11_q)={vdd} v(xm.xarr.xr2_xc11_qb)=0
++ v(xm.xarr.xr2_xc12_q)=0 v(xm.xarr.xr2_xc12_qb)={vdd} v(xm.xarr.xr2_xc13_q)={vdd} v(xm.xarr.xr2_xc13_qb)=0 v(xm.xarr.xr2_xc14_q)=0 v(xm.xarr.xr2_xc14_qb)={vdd} v(xm.xarr.xr2_xc15_q)={vdd} v(xm.xarr.xr2_xc15_qb)=0
+.ic v(xm.xarr.xr3_xc0_q)={vdd} v(xm.xarr.xr3_xc0_qb)=0 v(xm.xarr.xr3_xc1_q)=0 v(xm.xarr.xr3_xc1_qb)={vdd} v(xm.xarr.xr3_xc2_q)={vdd} v(xm.xarr.xr3_xc2_qb)=0 v(xm.xarr.xr3_xc3_q)=0 v(xm.xarr.xr3_xc3_qb)={vdd}
++ v(xm.xarr.xr3_xc4_q)={vdd} v(xm.xarr.xr3_xc4_qb)=0 v(xm.xarr.xr3_xc5_q)=0 v(xm.xarr.xr3_xc5_qb)={vdd} v(xm.xarr.xr3_xc6_q)={vdd} v(xm.xarr.xr3_xc6_qb)=0 v(xm.xarr.xr3_xc7_q)=0 v(xm.xarr.xr3_xc7_qb)={vdd}
++ v(xm.xarr.xr3_xc8_q)={vdd} v(xm.xarr.xr3_xc8_qb)=0 v(xm.xarr.xr3_xc9_q)=0 v(xm.xarr.xr3_xc9_qb)={vdd} v(xm.xarr.xr3_xc10_q)={vdd} v(xm.xarr.xr3_xc10_qb)=0 v(xm.xarr.xr3_xc11_q)=0 v(xm.xarr.xr3_xc11_qb)={vdd}
++ v(xm.xarr.xr3_xc12_q)={vdd} v(xm.xarr.xr3_xc12_qb)=0 v(xm.xarr.xr3_xc13_q)=0 v(xm.xarr.xr3_xc13_qb)={vdd} v(xm.xarr.xr3_xc14_q)={vdd} v(xm.xarr.xr3_xc14_qb)=0 v(xm.xarr.xr3_xc15_q)=0 v(xm.xarr.xr3_xc15_qb)={vdd}
+.ic v(xm.xarr.xr4_xc0_q)=0 v(xm.xarr.xr4_xc0_qb)={vdd} v(xm.xarr.xr4_xc1_q)={vdd} v(xm.xarr.xr4_xc1_qb)=0 v(xm.xarr.xr4_xc2_q)=0 v(xm.xarr.xr4_xc2_qb)={vdd} v(xm.xarr.xr4_xc3_q)={vdd} v(xm.xarr.xr4_xc3_qb)=0
++ v(xm.xarr.xr4_xc4_q)=0 v(xm.xarr.xr4_xc4_qb)={vdd} v(xm.xarr.xr4_xc5_q)={vdd} v(xm.xarr.xr4_xc5_qb)=0 v(xm.xarr.xr4_xc6_q)=0 v(xm.xarr.xr4_xc6_qb)={vdd} v(xm.xarr.xr4_xc7_q)={vdd} v(xm.xarr.xr4_xc7_qb)=0
++ v(xm.xarr.xr4_xc8_q)=0 v(xm.xarr.xr4_xc8_qb)={vdd} v(xm.xarr.xr4_xc9_q)={vdd} v(xm.xarr.xr4_xc9_qb)=0 v(xm.xarr.xr4_xc10_q)=0 v(xm.xarr.xr4_xc10_qb)={vdd} v(xm.xarr.xr4_xc11_q)={vdd} v(xm.xarr.xr4_xc11_qb)=0
++ v(xm.xarr.xr4_xc12_q)=0 v(xm.xarr.xr4_xc12_qb)={vdd} v(xm.xarr.xr4_xc13_q)={vdd} v(xm.xarr.xr4_xc13_qb)=0 v(xm.xarr.xr4_xc14_q)=0 v(xm.xarr.xr4_xc14_qb)={vdd} v(xm.xarr.xr4_xc15_q)={vdd} v(xm.xarr.xr4_xc15_qb)=0
+.ic v(xm.xarr.xr7_xc0_q)={vdd} v(xm.xarr.xr7_xc0_qb)=0 v(xm.xarr.xr7_xc1_q)=0 v(xm.xarr.xr7_xc1_qb)={vdd} v(xm.xarr.xr7_xc2_q)={vdd} v(xm.xarr.xr7_xc2_qb)=0 v(xm.xarr.xr7_xc3_q)=0 v(xm.xarr.xr7_xc3_qb)={vdd}
++ v(xm.xarr.xr7_xc4_q)={vdd} v(xm.xarr.xr7_xc4_qb)=0 v(xm.xarr.xr7_xc5_q)=0 v(xm.xarr.xr7_xc5_qb)={vdd} v(xm.xarr.xr7_xc6_q)={vdd} v(xm.xarr.xr7_xc6_qb)=0 v(xm.xarr.xr7_xc7_q)=0 v(xm.xarr.xr7_xc7_qb)={vdd}
++ v(xm.xarr.xr7_xc8_q)={vdd} v(xm.xarr.xr7_xc8_qb)=0 v(xm.xarr.xr7_xc9_q)=0 v(xm.xarr.xr7_xc9_qb)={vdd} v(xm.xarr.xr7_xc10_q)={vdd} v(xm.xarr.xr7_xc10_qb)=0 v(xm.xarr.xr7_xc11_q)=0 v(xm.xarr.xr7_xc11_qb)={vdd}
++ v(xm.xarr.xr7_xc12_q)={vdd} v(xm.xarr.xr7_xc12_qb)=0 v(xm.xarr.xr7_xc13_q)=0 v(xm.xarr.xr7_xc13_qb)={vdd} v(xm.xarr.xr7_xc14_q)={vdd} v(xm.xarr.xr7_xc14_qb)=0 v(xm.xarr.xr7_xc15_q)=0 v(xm.xarr.xr7_xc15_qb)={vdd}
+.ic v(xm.xarr.xr8_xc0_q)=0 v(xm.xarr.xr8_xc0_qb)={vdd} v(xm.xarr.xr8_xc1_q)={vdd} v(xm.xarr.xr8_xc1_qb)=0 v(xm.xarr.xr8_xc2_q)=0 v(xm.xarr.xr8_xc2_qb)={vdd} v(xm.xarr.xr8_xc3_q)={vdd} v(xm.xarr.xr8_xc3_qb)=0
++ v(xm.xarr.xr8_xc4_q)=0 v(xm.xarr.xr8_xc4_qb)={vdd} v(xm.xarr.xr8_xc5_q)={vdd} v(xm.xarr.xr8_xc5_qb)=0 v(xm.xarr.xr8_xc6_q)=0 v(xm.xarr.xr8_xc6_qb)={vdd} v(xm.xarr.xr8_xc7_q)={vdd} v(xm.xarr.xr8_xc7_qb)=0
++ v(xm.xarr.xr8_xc8_q)=0 v(xm.xarr.xr8_xc8_qb)={vdd} v(xm.xarr.xr8_xc9_q)={vdd} v(xm.xarr.xr8_xc9_qb)=0 v(xm.xarr.xr8_xc10_q)=0 v(xm.xarr.xr8_xc10_qb)={vdd} v(xm.xarr.xr8_xc11_q)={vdd} v(xm.xarr.xr8_xc11_qb)=0
++ v(xm.xarr.xr8_xc12_q)=0 v(xm.xarr.xr8_xc12_qb)={vdd} v(xm.xarr.xr8_xc13_q)={vdd} v(xm.xarr.xr8_xc13_qb)=0 v(xm.xarr.xr8_xc14_q)=0 v(xm.xarr.xr8_xc14_qb)={vdd} v(xm.xarr.xr8_xc15_q)={vdd} v(xm.xarr.xr8_xc15_qb)=0
+.ic v(xm.xarr.xr9_xc0_q)={vdd} v(xm.xarr.xr9_xc0_qb)=0 v(xm.xarr.xr9_xc1_q)=0 v(xm.xarr.xr9_xc1_qb)={vdd} v(xm.xarr.xr9_xc2_q)={vdd} v(xm.xarr.xr9_xc2_qb)=0 v(xm.xarr.xr9_xc3_q)=0 v(xm.xarr.xr9_xc3_qb)={vdd}
++ v(xm.xarr.xr9_xc4_q)={vdd} v(xm.xarr.xr9_xc4_qb)=0 v(xm.xarr.xr9_xc5_q)=0 v(xm.xarr.xr9_xc5_qb)={vdd} v(xm.xarr.xr9_xc6_q)={vdd} v(xm.xarr.xr9_xc6_qb)=0 v(xm.xarr.xr9_xc7_q)=0 v(xm.xarr.xr9_xc7_qb)={vdd}
++ v(xm.xarr.xr9_xc8_q)={vdd} v(xm.xarr.xr9_xc8_qb)=0 v(xm.xarr.xr9_xc9_q)=0 v(xm.xarr.xr9_xc9_qb)={vdd} v(xm.xarr.xr9_xc10_q)={vdd} v(xm.xarr.xr9_xc10_qb)=0 v(xm.xarr.xr9_xc11_q)=0 v(xm.xarr.xr9_xc11_qb)={vdd}
++ v(xm.xarr.xr9_xc12_q)={vdd} v(xm.xarr.xr9_xc12_qb)=0 v(xm.xarr.xr9_xc13_q)=0 v(xm.xarr.xr9_xc13_qb)={vdd} v(xm.xarr.xr9_xc14_q)={vdd} v(xm.xarr.xr9_xc14_qb)=0 v(xm.xarr.xr9_xc15_q)=0 v(xm.xarr.xr9_xc15_qb)={vdd}
+.ic v(xm.xarr.xr10_xc0_q)=0 v(xm.xarr.xr10_xc0_qb)={vdd} v(xm.xarr.xr10_xc1_q)={vdd} v(xm.xarr.xr10_xc1_qb)=0 v(xm.xarr.xr10_xc2_q)=0 v(xm.xarr.xr10_xc2_qb)={vdd} v(xm.xarr.xr10_xc3_q)={vdd} v(xm.xarr.xr10_xc3_qb)=0
++ v(xm.xarr.xr10_xc4_q)=0 v(xm.xarr.xr10_xc4_qb)={vdd} v(xm.xarr.xr10_xc5_q)={vdd} v(xm.xarr.xr10_xc5_qb)=0 v(xm.xarr.xr10_xc6_q)=0 v(xm.xarr.xr10_xc6_qb)={vdd} v(xm.xarr.xr10_xc7_q)={vdd} v(xm.xarr.xr10_xc7_qb)=0
++ v(xm.xarr.xr10_xc8_q)=0 v(xm.xarr.xr10_xc8_qb)={vdd} v(xm.xarr.xr10_xc9_q)={vdd} v(xm.xarr.xr10_xc9_qb)=0 v(xm.xarr.xr10_xc10_q)=0 v(xm.xarr.xr10_xc10_qb)={vdd} v(xm.xarr.xr10_xc11_q)={vdd} v(xm.xarr.xr10_xc11_qb)=0
++ v(xm.xarr.xr10_xc12_q)=0 v(xm.xarr.xr10_xc12_qb)={vdd} v(xm.xarr.xr10_xc13_q)={vdd} v(xm.xarr.xr10_xc13_qb)=0 v(xm.xarr.xr10_xc14_q)=0 v(xm.xarr.xr10_xc14_qb)={vdd} v(xm.xarr.xr10_xc15_q)={vdd} v(xm.xarr.xr10_xc15_qb)=0
+.ic v(xm.xarr.xr11_xc0_q)={vdd} v(xm.xarr.xr11_xc0_qb)=0 v(xm.xarr.xr11_xc1_q)=0 v(xm.xarr.xr11_xc1_qb)={vdd} v(xm.xarr.xr11_xc2_q)={vdd} v(xm.xarr.xr11_xc2_qb)=0 v(xm.xarr.xr11_xc3_q)=0 v(xm.xarr.xr11_xc3_qb)={vdd}
++ v(xm.xarr.xr11_xc4_q)={vdd} v(xm.xarr.xr11_xc4_qb)=0 v(xm.xarr.xr11_xc5_q)=0 v(xm.xarr.xr11_xc5_qb)={vdd} v(xm.xarr.xr11_xc6_q)={vdd} v(xm.xarr.xr11_xc6_qb)=0 v(xm.xarr.xr11_xc7_q)=0 v(xm.xarr.xr11_xc7_qb)={vdd}
++ v(xm.xarr.xr11_xc8_q)={vdd} v(xm.xarr.xr11_xc8_qb)=0 v(xm.xarr.xr11_xc9_q)=0 v(xm.xarr.xr11_xc9_qb)={vdd} v(xm.xarr.xr11_xc10_q)={vdd} v(xm.xarr.xr11_xc10_qb)=0 v(xm.xarr.xr11_xc11_q)=0 v(xm.xarr.xr11_xc11_qb)={vdd}
++ v(xm.xarr.xr11_xc12_q)={vdd} v(xm.xarr.xr11_xc12_qb)=0 v(xm.xarr.xr11_xc13_q)=0 v(xm.xarr.xr11_xc13_qb)={vdd} v(xm.xarr.xr11_xc14_q)={vdd} v(xm.xarr.xr11_xc14_qb)=0 v(xm.xarr.xr11_xc15_q)=0 v(xm.xarr.xr11_xc15_qb)={vdd}
+.ic v(xm.xarr.xr12_xc0_q)=0 v(xm.xarr.xr12_xc0_qb)={vdd} v(xm.xarr.xr12_xc1_q)={vdd} v(xm.xarr.xr12_xc1_qb)=0 v(xm.xarr.xr12_xc2_q)=0 v(xm.xarr.xr12_xc2_qb)={vdd} v(xm.xarr.xr12_xc3_q)={vdd} v(xm.xarr.xr12_xc3_qb)=0
++ v(xm.xarr.xr12_xc4_q)=0 v(xm.xarr.xr12_xc4_qb)={vdd} v(xm.xarr.xr12_xc5_q)={vdd} v(xm.xarr.xr12_xc5_qb)=0 v(xm.xarr.xr12_xc6_q)=0 v(xm.xarr.xr12_xc6_qb)={vdd} v(xm.xarr.xr12_xc7_q)={vdd} v(xm.xarr.xr12_xc7_qb)=0
++ v(xm.xarr.xr12_xc8_q)=0 v(xm.xarr.xr12_xc8_qb)={vdd} v(xm.xarr.xr12_xc9_q)={vdd} v(xm.xarr.xr12_xc9_qb)=0 v(xm.xarr.xr12_xc10_q)=0 v(xm.xarr.xr12_xc10_qb)={vdd} v(xm.xarr.xr12_xc11_q)={vdd} v(xm.xarr.xr12_xc11_qb)=0
++ v(xm.xarr.xr12_xc12_q)=0 v(xm.xarr.xr12_xc12_qb)={vdd} v(xm.xarr.xr12_xc13_q)={vdd} v(xm.xarr.xr12_xc13_qb)=0 v(xm.xarr.xr12_xc14_q)=0 v(xm.xarr.xr12_xc14_qb)={vdd} v(xm.xarr.xr12_xc15_q)={vdd} v(xm.xarr.xr12_xc15_qb)=0
+.ic v(xm.xarr.xr13_xc0_q)={vdd} v(xm.xarr.xr13_xc0_qb)=0 v(xm.xarr.xr13_xc1_q)=0 v(xm.xarr.xr13_xc1_qb)={vdd} v(xm.xarr.xr13_xc2_q)={vdd} v(xm.xarr.xr13_xc2_qb)=0 v(xm.xarr.xr13_xc3_q)=0 v(xm.xarr.xr13_xc3_qb)={vdd}
++ v(xm.xarr.xr13_xc4_q)={vdd} v(xm.xarr.xr13_xc4_qb)=0 v(xm.xarr.xr13_xc5_q)=0 v(xm.xarr.xr13_xc5_qb)={vdd} v(xm.xarr.xr13_xc6_q)={vdd} v(xm.xarr.xr13_xc6_qb)=0 v(xm.xarr.xr13_xc7_q)=0 v(xm.xarr.xr13_xc7_qb)={vdd}
++ v(xm.xarr.xr13_xc8_q)={vdd} v(xm.xarr.xr13_xc8_qb)=0 v(xm.xarr.xr13_xc9_q)=0 v(xm.xarr.xr13_xc9_qb)={vdd} v(xm.xarr.xr13_xc10_q)={vdd} v(xm.xarr.xr13_xc10_qb)=0 v(xm.xarr.xr13_xc11_q)=0 v(xm.xarr.xr13_xc11_qb)={vdd}
++ v(xm.xarr.xr13_xc12_q)={vdd} v(xm.xarr.xr13_xc12_qb)=0 v(xm.xarr.xr13_xc13_q)=0 v(xm.xarr.xr13_xc13_qb)={vdd} v(xm.xarr.xr13_xc14_q)={vdd} v(xm.xarr.xr13_xc14_qb)=0 v(xm.xarr.xr13_xc15_q)=0 v(xm.xarr.xr13_xc15_qb)={vdd}
+.ic v(xm.xarr.xr14_xc0_q)=0 v(xm.xarr.xr14_xc0_qb)={vdd} v(xm.xarr.xr14_xc1_q)={vdd} v(xm.xarr.xr14_xc1_qb)=0 v(xm.xarr.xr14_xc2_q)=0 v(xm.xarr.xr14_xc2_qb)={vdd} v(xm.xarr.xr14_xc3_q)={vdd} v(xm.xarr.xr14_xc3_qb)=0
++ v(xm.xarr.xr14_xc4_q)=0 v(xm.xarr.xr14_xc4_qb)={vdd} v(xm.xarr.xr14_xc5_q)={vdd} v(xm.xarr.xr14_xc5_qb)=0 v(xm.xarr.xr14_xc6_q)=0 v(xm.xarr.xr14_xc6_qb)={vdd} v(xm.xarr.xr14_xc7_q)={vdd} v(xm.xarr.xr14_xc7_qb)=0
++ v(xm.xarr.xr14_xc8_q)=0 v(xm.xarr.xr14_xc8_qb)={vdd} v(xm.xarr.xr14_xc9_q)={vdd} v(xm.xarr.xr14_xc9_qb)=0 v(xm.xarr.xr14_xc10_q)=0 v(xm.xarr.xr14_xc10_qb)={vdd} v(xm.xarr.xr14_xc11_q)={vdd} v(xm.xarr.xr14_xc11_qb)=0
++ v(xm.xarr.xr14_xc12_q)=0 v(xm.xarr.xr14_xc12_qb)={vdd} v(xm.xarr.xr14_xc13_q)={vdd} v(xm.xarr.xr14_xc13_qb)=0 v(xm.xarr.xr14_xc14_q)=0 v(xm.xarr.xr14_xc14_qb)={vdd} v(xm.xarr.xr14_xc15_q)={vdd} v(xm.xarr.xr14_xc15_qb)=0
+.ic v(xm.xarr.xr15_xc0_q)={vdd} v(xm.xarr.xr15_xc0_qb)=0 v(xm.xarr.xr15_xc1_q)=0 v(xm.xarr.xr15_xc1_qb)={vdd} v(xm.xarr.xr15_xc2_q)={vdd} v(xm.xarr.xr15_xc2_qb)=0 v(xm.xarr.xr15_xc3_q)=0 v(xm.xarr.xr15_xc3_qb)={vdd}
++ v(xm.xarr.xr15_xc4_q)={vdd} v(xm.xarr.xr15_xc4_qb)=0 v(xm.xarr.xr15_xc5_q)=0 v(xm.xarr.xr15_xc5_qb)={vdd} v(xm.xarr.xr15_xc6_q)={vdd} v(xm.xarr.xr15_xc6_qb)=0 v(xm.xarr.xr15_xc7_q)=0 v(xm.xarr.xr15_xc7_qb)={vdd}
++ v(xm.xarr.xr15_xc8_q)={vdd} v(xm.xarr.xr15_xc8_qb)=0 v(xm.xarr.xr15_xc9_q)=0 v(xm.xarr.xr15_xc9_qb)={vdd} v(xm.xarr.xr15_xc10_q)={vdd} v(xm.xarr.xr15_xc10_qb)=0 v(xm.xarr.xr15_xc11_q)=0 v(xm.xarr.xr15_xc11_qb)={vdd}
++ v(xm.xarr.xr15_xc12_q)={vdd} v(xm.xarr.xr15_xc12_qb)=0 v(xm.xarr.xr15_xc13_q)=0 v(xm.xarr.xr15_xc13_qb)={vdd} v(xm.xarr.xr15_xc14_q)={vdd} v(xm.xarr.xr15_xc14_qb)=0 v(xm.xarr.xr15_xc15_q)=0 v(xm.xarr.xr15_xc15_qb)={vdd}
 .ic v(xm.xsa0.out)=0 v(xm.xsa1.out)=0 v(xm.xsa2.out)={vdd} v(xm.xsa3.out)={vdd} v(xm.xsa4.out)={vdd} v(xm.xsa5.out)={vdd}
 + v(xm.xsa6.out)=0 v(xm.xsa7.out)=0 v(xm.xsa8.out)=0 v(xm.xsa9.out)={vdd} v(xm.xsa10.out)=0 v(xm.xsa11.out)={vdd}
 + v(xm.xsa12.out)={vdd} v(xm.xsa13.out)=0 v(xm.xsa14.out)={vdd} v(xm.xsa15.out)=0
@@ -152,7 +149,7 @@ cd15 dout15 0 20f
 save v(vdd) i(vdd) v(clk) v(xm.sae) v(xm.wclk) v(xm.wl5) v(xm.wl6) v(xm.vddp)
 foreach bit 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   save v(xm.bl{$bit}) v(xm.blb{$bit}) v(dout{$bit})
-  save v(xm.xarr.xr5.xc{$bit}.q) v(xm.xarr.xr5.xc{$bit}.qb) v(xm.xarr.xr6.xc{$bit}.q) v(xm.xarr.xr6.xc{$bit}.qb)
+  save v(xm.xarr.xr5_xc{$bit}_q) v(xm.xarr.xr5_xc{$bit}_qb) v(xm.xarr.xr6_xc{$bit}_q) v(xm.xarr.xr6_xc{$bit}_qb)
 end
 run
 
@@ -226,7 +223,7 @@ foreach read 1 2
     end
     meas tran q$read$bit find v(dout$bit) at=$&sample > /dev/null
     let errors = errors + ((q$read$bit gt half) ne (word[$bit] gt 0.5))
-    let cell = v(xm.xarr.xr{$row}.xc{$bit}.q) - v(xm.xarr.xr{$row}.xc{$bit}.qb)
+    let cell = v(xm.xarr.xr{$row}_xc{$bit}_q) - v(xm.xarr.xr{$row}_xc{$bit}_qb)
     let flips = flips + ((cell[length(cell) - 1] gt 0) ne (word[$bit] gt 0.5))
   end
 end

@@ -45,9 +45,6 @@ cload14 word14 0 20f
 cload15 word15 0 20f
 
 * WIRE LOADS
-xwa xm.pch xm.ftg xm.vddc xm.wl0 xm.wl1 xm.wl2 xm.wl3 xm.wl4 xm.wl5 xm.wl6 xm.wl7 xm.wl8 xm.wl9 xm.wl10 xm.wl11 xm.wl12 xm.wl13 xm.wl14 xm.wl15
-+ xm.bl0 xm.bl1 xm.bl2 xm.bl3 xm.bl4 xm.bl5 xm.bl6 xm.bl7 xm.bl8 xm.bl9 xm.bl10 xm.bl11 xm.bl12 xm.bl13 xm.bl14 xm.bl15
-+ xm.blb0 xm.blb1 xm.blb2 xm.blb3 xm.blb4 xm.blb5 xm.blb6 xm.blb7 xm.blb8 xm.blb9 xm.blb10 xm.blb11 xm.blb12 xm.blb13 xm.blb14 xm.blb15 0 puf_array_wires
 xwp xm.pch xm.ftg xm.vddc xm.vddp xm.xpre.pg xm.xpre.clr xm.xdec.rd xm.xdec.eqb 0 puf_periphery_wires
 xws xm.sae 0 puf_sense_wires
 

@@ -131,7 +131,9 @@ def port_admittance(frequency, input_density, output_density, probe_ohms, at=100
     """Conductance and capacitance of a cell's Q-QB port from its .noise transfer.
 
     The transfer is the output over the input density. The probe's conductance is taken
-    off the lowest frequency's, and the capacitance is read at the point nearest at.
+    off the lowest frequency's. The capacitance comes from the rise of |Y|^2 between the
+    point nearest at and the one below it, so that a conductance that moves between the
+    lowest frequency and there, or a stiff probe, does not enter it.
     """
     frequency = _finite(frequency, "frequency")
     current = _finite(input_density, "input density")
@@ -145,13 +147,13 @@ def port_admittance(frequency, input_density, output_density, probe_ohms, at=100
         raise ValueError("the noise spectrum needs at least 3 points")
     if (frequency <= 0).any() or (current <= 0).any() or (voltage <= 0).any():
         raise ValueError("frequencies and noise densities must be positive")
-    impedance = voltage / current
-    total = 1.0 / impedance[0]
-    point = int(np.argmin(np.abs(np.log(frequency / at))))
-    reactive = 1.0 / impedance[point] ** 2 - total ** 2
-    if reactive <= 0:
-        raise ValueError(f"no capacitance is seen at {frequency[point]:.3g} Hz")
-    return total - 1.0 / probe_ohms, math.sqrt(reactive) / (2 * math.pi * frequency[point])
+    admittance = current / voltage
+    point = max(1, int(np.argmin(np.abs(np.log(frequency / at)))))
+    rise = admittance[point] ** 2 - admittance[point - 1] ** 2
+    if rise <= 0:
+        raise ValueError(f"no capacitance is seen below {frequency[point]:.3g} Hz")
+    omega = 2 * math.pi * frequency[point - 1:point + 1]
+    return admittance[0] - 1.0 / probe_ohms, math.sqrt(rise / (omega[1] ** 2 - omega[0] ** 2))
 
 
 def _segment_transform(time, values, omega):

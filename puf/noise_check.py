@@ -3,14 +3,14 @@ import math
 import os
 import re
 import sys
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
 
+from puf.metrics import bracket_flip_probability
 from puf.resolve import noise_estimate, noise_sample, read_runs
 from puf.resolve_files import COLUMNS, ROWS, read_bisection, read_cells, read_noise, read_timing
-from puf.runs import RunError, existing, run_deck, run_failure
+from puf.runs import RunError, existing, run_responses
 
 STEP = 2e-9          # s between noise samples, far above the pair's pole of a few MHz
 LOWEST = 1.0         # Hz, the lowest noise frequency, as in the estimate
@@ -149,6 +149,68 @@ def poisson_interval(count, confidence=CONFIDENCE):
     return lower, solve(tail, upper=True)
 
 
+def _probabilities(values):
+    array = np.asarray(values, dtype=float)
+    if array.ndim != 1 or array.size == 0 or not np.all((array >= 0) & (array <= 1)):
+        raise ValueError("flip probabilities must be a non-empty list of numbers from 0 to 1")
+    return array
+
+
+def _whole(count, limit):
+    if count != int(count) or not 0 <= count <= limit:
+        raise ValueError(f"a count must be a whole number from 0 to {limit}, not {count}")
+    return int(count)
+
+
+def poisson_binomial(probabilities):
+    """Distribution of the number of flips of independent cells with these flip probabilities."""
+    probabilities = _probabilities(probabilities)
+    distribution = np.zeros(probabilities.size + 1)
+    distribution[0] = 1.0
+    for size, probability in enumerate(probabilities, start=1):
+        distribution[1:size + 1] = distribution[1:size + 1] * (1 - probability) + distribution[:size] * probability
+        distribution[0] *= 1 - probability
+    return distribution
+
+
+def count_test(count, probabilities):
+    """Two-sided p-value of a flip count when each trial flips with its own probability."""
+    distribution = poisson_binomial(probabilities)
+    count = _whole(count, distribution.size - 1)
+    below = float(np.sum(distribution[:count + 1]))
+    above = float(np.sum(distribution[count:]))
+    return min(1.0, 2 * min(below, above))
+
+
+def _binomial_cdf(count, trials, probability):
+    """P(X <= count) for a binomial variable."""
+    return sum(math.comb(trials, k) * probability ** k * (1 - probability) ** (trials - k)
+               for k in range(count + 1))
+
+
+def binomial_interval(count, trials, confidence=CONFIDENCE):
+    """Exact (Clopper-Pearson) two-sided interval for a flip probability."""
+    if trials < 1 or trials != int(trials):
+        raise ValueError(f"trials must be a positive whole number, not {trials}")
+    count = _whole(count, trials)
+    tail = (1 - confidence) / 2
+
+    def solve(below, target):
+        """The probability at which P(X <= below), falling with it, meets target."""
+        low, high = 0.0, 1.0
+        for _ in range(100):
+            middle = (low + high) / 2
+            if _binomial_cdf(below, trials, middle) > target:
+                low = middle
+            else:
+                high = middle
+        return (low + high) / 2
+
+    lower = 0.0 if count == 0 else solve(count - 1, 1 - tail)
+    upper = 1.0 if count == trials else solve(count, tail)
+    return lower, upper
+
+
 # RUNS
 
 def run_sample(folder, seeds, jobs, out):
@@ -174,66 +236,122 @@ def run_sample(folder, seeds, jobs, out):
             f"noise count, mismatch seed {seed}, noise seed {noise_seed}", netlist, sources))
         decks[noise_seed] = run
 
-    with ThreadPoolExecutor(max_workers=jobs) as pool:
-        returncodes = dict(zip(decks, pool.map(run_deck, decks.values())))
+    labels = {noise_seed: f"{folder.name} noise seed {noise_seed}" for noise_seed in decks}
+    finals = run_responses({labels[noise_seed]: run for noise_seed, run in decks.items()}, COUNT_FILE, jobs)
+    finals = {noise_seed: finals[labels[noise_seed]] for noise_seed in decks}
 
-    failures = []
-    finals = {}
-    for noise_seed, run in decks.items():
-        failure = run_failure(f"{folder.name} noise seed {noise_seed}", run, returncodes[noise_seed])
-        if failure is None:
-            try:
-                finals[noise_seed] = read_cells(run / COUNT_FILE).bits
-            except ValueError as error:
-                failure = f"{folder.name} noise seed {noise_seed}: {error}"
-        if failure:
-            failures.append(failure)
-    if failures:
-        raise NoiseCheckError("\n".join(failures))
+    summary = compare(corner.bits, probabilities, sigmas, brackets, finals, seeds)
+    return {"sample": folder.name, "seed": seed, **summary}
 
-    decisions = corner.bits
-    flips = np.sum([finals[noise_seed] != decisions for noise_seed in seeds], axis=0)
+
+def cell_range(low, high, sigma):
+    """Flip probabilities of a cell at the two ends of its bracket."""
+    if not 0 <= low < high:
+        raise ValueError(f"bracket must satisfy 0 <= low < high, not [{low}, {high}]")
+    least = 0.0 if math.isinf(high) else bracket_flip_probability(high, math.inf, sigma)
+    return least, bracket_flip_probability(low, math.inf, sigma)
+
+
+def compare(decisions, probabilities, sigmas, brackets, finals, seeds):
+    """Counted flips against the estimate.
+
+    finals maps each noise seed (0 for the run without noise) to its response bits.
+    The total count is tested against the distribution that the per-cell estimates
+    give it; each listed cell's exact interval is set against its bracket's range.
+    """
+    seeds = list(seeds)
+    if not seeds:
+        raise ValueError("the comparison needs at least one noise seed")
+    missing = [noise_seed for noise_seed in [0, *seeds] if noise_seed not in finals]
+    if missing:
+        raise NoiseCheckError(f"no response for noise seeds {missing}")
+    decisions = np.asarray(decisions)
+    probabilities = np.asarray(probabilities, dtype=float)
+    differences = np.array([finals[noise_seed] != decisions for noise_seed in seeds])
+    flips = differences.sum(axis=0)
+    per_seed = differences.sum(axis=1)
     count = int(flips.sum())
     trials = len(seeds) * decisions.size
     lower, upper = poisson_interval(count)
     estimate = float(np.mean(probabilities))
+    ranges = [cell_range(low, high, sigma) for low, high, sigma in zip(brackets.low, brackets.high, sigmas)]
+    p_value = count_test(count, np.tile(probabilities, len(seeds)))
+    readouts = poisson_binomial(probabilities) * len(seeds)
+    cells = []
+    for index in range(decisions.size):
+        if probabilities[index] < 0.01 and flips[index] == 0:
+            continue
+        interval = binomial_interval(int(flips[index]), len(seeds))
+        least, most = ranges[index]
+        cells.append({"index": index, "sigma_pa": 1e12 * float(sigmas[index]),
+                      "estimate": float(probabilities[index]), "least": least, "most": most,
+                      "flips": int(flips[index]), "interval": interval,
+                      "consistent": interval[0] <= most and least <= interval[1]})
     return {
-        "sample": folder.name,
-        "seed": seed,
         "noise_seeds": len(seeds),
         "sigma_pa": 1e12 * float(np.median(sigmas)),
         "estimate_pct": 100 * estimate,
+        "least_pct": 100 * float(np.mean([least for least, _ in ranges])),
+        "most_pct": 100 * float(np.mean([most for _, most in ranges])),
+        "expected": len(seeds) * float(np.sum(probabilities)),
         "count": count,
         "count_pct": 100 * count / trials,
         "low_pct": 100 * lower / trials,
         "high_pct": 100 * upper / trials,
-        "agrees": lower / trials <= estimate <= upper / trials,
+        "p_value": p_value,
+        "agrees": p_value >= 1 - CONFIDENCE,
         "quiet_differences": int(np.count_nonzero(finals[0] != decisions)),
-        "cells": [(index, float(probabilities[index]), int(flips[index]))
-                  for index in range(decisions.size) if probabilities[index] >= 0.01 or flips[index] > 0],
+        "per_seed": [int(value) for value in per_seed],
+        "readouts": [float(value) for value in readouts],
+        "cells": cells,
     }
 
 
 def format_report(corner, results):
     lines = [
         f"Noise check at {corner}: flips per readout under seeded transient noise against the estimate.",
+        "Generated by benches/noise_check.py. A sample agrees when the two-sided p-value of its count,",
+        f"under the distribution that the per-cell estimates give it, is {1 - CONFIDENCE:.2f} or more.",
         "",
-        "| Sample | Mismatch seed | Noise seeds | Median sigma (pA) | Estimate (%) | Count | Count (%) "
-        f"| {100 * CONFIDENCE:.0f}% interval (%) | Agrees | Differences without noise |",
-        "|---|---|---|---|---|---|---|---|---|---|",
+        "| Sample | Mismatch seed | Noise seeds | Median sigma (pA) | Estimate (%) | Bracket range (%) "
+        f"| Expected flips | Count | Count (%) | {100 * CONFIDENCE:.0f}% interval (%) | p-value | Agrees "
+        "| Differences without noise |",
+        "|---|---|---|---|---|---|---|---|---|---|---|---|---|",
     ]
     for result in results:
         lines.append(
             f"| {result['sample']} | {result['seed']} | {result['noise_seeds']} | {result['sigma_pa']:.0f} "
-            f"| {result['estimate_pct']:.3f} | {result['count']} | {result['count_pct']:.3f} "
-            f"| {result['low_pct']:.3f} to {result['high_pct']:.3f} | {'yes' if result['agrees'] else 'no'} "
-            f"| {result['quiet_differences']} |")
+            f"| {result['estimate_pct']:.3f} | {result['least_pct']:.3f} to {result['most_pct']:.3f} "
+            f"| {result['expected']:.1f} | {result['count']} | {result['count_pct']:.3f} "
+            f"| {result['low_pct']:.3f} to {result['high_pct']:.3f} | {result['p_value']:.3f} "
+            f"| {'yes' if result['agrees'] else 'no'} | {result['quiet_differences']} |")
+
+    lines += ["", "Flips in each readout:", "",
+              "| Noise seed | " + " | ".join(result["sample"] for result in results) + " |",
+              "|---|" + "---|" * len(results)]
+    for number in range(results[0]["noise_seeds"] if results else 0):
+        lines.append(f"| {number + 1} | " + " | ".join(str(result["per_seed"][number]) for result in results) + " |")
+
+    for result in results:
+        seen = np.bincount(result["per_seed"], minlength=len(result["readouts"]))
+        shown = max(int(np.max(np.nonzero(seen)[0])), int(np.argmax(result["readouts"]))) + 2
+        lines += ["", f"Readouts of {result['sample']} by their number of flips, counted and expected:", "",
+                  "| Flips | Readouts | Expected |", "|---|---|---|"]
+        for flips in range(min(shown, len(result["readouts"]))):
+            lines.append(f"| {flips} | {seen[flips]} | {result['readouts'][flips]:.1f} |")
+
     for result in results:
         lines += ["", f"Cells of {result['sample']} with an estimate of 1% or more, or a counted flip:", "",
-                  "| Row | Column | Estimate (%) | Flips |", "|---|---|---|---|"]
-        for index, probability, flips in result["cells"]:
-            row, column = divmod(index, COLUMNS)
-            lines.append(f"| {row} | {column} | {100 * probability:.2f} | {flips} of {result['noise_seeds']} |")
+                  f"| Row | Column | Sigma (pA) | Estimate (%) | Bracket range (%) | Flips "
+                  f"| {100 * CONFIDENCE:.0f}% interval (%) | Within the bracket |",
+                  "|---|---|---|---|---|---|---|---|"]
+        for cell in result["cells"]:
+            row, column = divmod(cell["index"], COLUMNS)
+            low, high = cell["interval"]
+            lines.append(
+                f"| {row} | {column} | {cell['sigma_pa']:.0f} | {100 * cell['estimate']:.2f} "
+                f"| {100 * cell['least']:.2f} to {100 * cell['most']:.2f} | {cell['flips']} of {result['noise_seeds']} "
+                f"| {100 * low:.1f} to {100 * high:.1f} | {'yes' if cell['consistent'] else 'no'} |")
     return "\n".join(lines) + "\n"
 
 

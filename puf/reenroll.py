@@ -7,10 +7,11 @@ import numpy as np
 from puf.resolve_files import COLUMNS, ROWS, read_cells
 from puf.runs import RunError, environment_path, existing, run_deck, run_failure
 
-CORE = "benches/include/resolve_core.spi"
+CORE = "benches/include/drawn_core.spi"
 RESET_CORE = "benches/include/reset_core.spi"
-TRAN = "benches/include/resolve_tran.spi"
+TRAN = "benches/include/drawn_tran.spi"
 RESPONSE_FILE = "cells_corner.txt"
+IGNORED_IC = "IC on non-existent node"
 
 
 # DECKS
@@ -23,9 +24,9 @@ def complement_ic(bits):
     lines = ["* complement of the fresh response, every cell at full swing"]
     for index, bit in enumerate(bits):
         row, column = divmod(index, COLUMNS)
-        node = f"xr{row}.xc{column}"
+        node = f"xarr.xr{row}_xc{column}"
         q, qb = ("0", "{vdd}") if bit else ("{vdd}", "0")
-        lines.append(f".ic v({node}.q)={q} v({node}.qb)={qb}")
+        lines.append(f".ic v({node}_q)={q} v({node}_qb)={qb}")
     return "\n".join(lines) + "\n"
 
 
@@ -37,8 +38,16 @@ def deck(title, header, netlist, core, tran, initial=None):
     return "\n".join(lines)
 
 
+def ignored_initial_state(label, folder):
+    """A message when ngspice dropped an .ic, which it only warns about, else None."""
+    for line in (Path(folder) / "run.log").read_text(errors="replace").splitlines():
+        if IGNORED_IC in line:
+            return f"{label}: ngspice ignored an initial condition: '{line.strip()}'"
+    return None
+
+
 def response(folder, label):
-    failure = run_failure(label, folder, run_deck(folder))
+    failure = run_failure(label, folder, run_deck(folder)) or ignored_initial_state(label, folder)
     if failure:
         raise RunError(failure)
     return read_cells(folder / RESPONSE_FILE)

@@ -8,19 +8,32 @@ from puf.resolve_files import (COLUMNS, ResolveFileError, read_bisection, read_c
                                read_waves)
 
 SEPARATION = 0.04    # V between the two transients, where a cell's linear response ends
+HOLD = 0.1           # largest ratio of a sampled cell's own port conductance to the probe's
 
 
 def noise_sample(sample):
-    """Mean input-referred power (A^2/Hz) and mean port capacitance of the sampled cells."""
+    """Mean input-referred power (A^2/Hz) and mean port capacitance of the sampled cells.
+
+    The probe is noiseless and sits across the injection port, so the input-referred
+    current does not see it; its one effect is the operating point. It holds each pair
+    at its balanced point only while it is much stiffer than the pair: the split there
+    is the cell's offset current over the sum of the two conductances.
+    """
     frequency = sample.spectra[0].frequency
     for spectrum in sample.spectra[1:]:
         if spectrum.frequency.shape != frequency.shape or not np.allclose(spectrum.frequency, frequency):
             raise ResolveFileError("the sampled cells' noise spectra have different frequency grids")
     power = np.mean([spectrum.input_density ** 2 for spectrum in sample.spectra], axis=0)
-    capacitance = np.mean([metrics.port_admittance(spectrum.frequency, spectrum.input_density,
-                                                   spectrum.output_density, sample.probe_ohms)[1]
-                           for spectrum in sample.spectra])
-    return frequency, power, float(capacitance)
+    capacitances = []
+    for spectrum in sample.spectra:
+        conductance, capacitance = metrics.port_admittance(spectrum.frequency, spectrum.input_density,
+                                                           spectrum.output_density, sample.probe_ohms)
+        if abs(conductance) * sample.probe_ohms > HOLD:
+            raise ResolveFileError(
+                f"the {sample.probe_ohms:.3g} ohm probe does not hold cell ({spectrum.row}, {spectrum.column}) "
+                f"at its balanced point: the cell's own conductance is {1e6 * conductance:.3g} uS")
+        capacitances.append(capacitance)
+    return frequency, power, float(np.mean(capacitances))
 
 
 def bracketing_runs(brackets, index):

@@ -1,7 +1,10 @@
 import os
 import re
 import subprocess
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
+
+from puf.resolve_files import read_cells
 
 ERROR_LINE = re.compile(r"^\s*error\b", re.IGNORECASE)
 
@@ -42,3 +45,25 @@ def run_failure(label, folder, returncode):
         if ERROR_LINE.match(line):
             return f"{label}: ngspice reported '{line.strip()}', see {folder / 'run.log'}"
     return None
+
+
+def run_responses(folders, result_file, jobs=None):
+    """Run the deck of each labelled folder, jobs at a time, and return the response bits that
+    each wrote to result_file; every failure is listed in one RunError."""
+    with ThreadPoolExecutor(max_workers=jobs or len(folders)) as pool:
+        returncodes = dict(zip(folders, pool.map(run_deck, folders.values())))
+
+    failures = []
+    responses = {}
+    for label, folder in folders.items():
+        failure = run_failure(label, folder, returncodes[label])
+        if failure is None:
+            try:
+                responses[label] = read_cells(Path(folder) / result_file).bits
+            except ValueError as error:
+                failure = f"{label}: {error}"
+        if failure:
+            failures.append(failure)
+    if failures:
+        raise RunError("\n".join(failures))
+    return responses

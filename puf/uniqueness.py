@@ -1,11 +1,9 @@
 import argparse
 import sys
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from puf import metrics
-from puf.resolve_files import read_cells
-from puf.runs import RunError, environment_path, existing, run_deck, run_failure
+from puf.runs import RunError, environment_path, existing, run_responses
 
 SEEDS = tuple(range(101, 109))
 CORE = "benches/include/resolve_core.spi"
@@ -47,23 +45,8 @@ def run_seeds(work, header, netlist, core, tran, seeds=SEEDS, jobs=None):
         (folder / "deck.sp").write_text(seed_deck(seed, header, netlist, core, tran))
         folders[seed] = folder
 
-    with ThreadPoolExecutor(max_workers=jobs or len(folders)) as pool:
-        returncodes = dict(zip(folders, pool.map(run_deck, folders.values())))
-
-    failures = []
-    responses = {}
-    for seed, folder in folders.items():
-        failure = run_failure(f"seed {seed}", folder, returncodes[seed])
-        if failure is None:
-            try:
-                responses[seed] = read_cells(folder / RESPONSE_FILE).bits
-            except ValueError as error:
-                failure = f"seed {seed}: {error}"
-        if failure:
-            failures.append(failure)
-    if failures:
-        raise UniquenessError("\n".join(failures))
-    return responses
+    responses = run_responses({f"seed {seed}": folder for seed, folder in folders.items()}, RESPONSE_FILE, jobs)
+    return {int(label.split()[1]): bits for label, bits in responses.items()}
 
 
 def uniqueness_figures(responses):

@@ -127,7 +127,20 @@ def test_port_admittance_does_not_follow_the_probe():
     assert far == pytest.approx((0.3e-6, 10e-15), rel=1e-5, abs=0)
 
 
-@pytest.mark.parametrize("change", ["short", "zero", "probe", "length", "nan"])
+def test_port_admittance_reads_the_capacitance_where_it_shows():
+    # A stiff probe and a conductance that grows by 2 uS above 10 kHz: the lowest
+    # frequency's conductance no longer holds at 100 MHz, and the capacitance must not
+    # take the difference.
+    frequency = np.logspace(0, 8, 17)
+    omega = 2j * np.pi * frequency
+    admittance = 1e-4 - 0.2e-6 + 2e-6 * omega / (omega + 2 * np.pi * 1e4) + omega * 10e-15
+    current = np.full(17, 1e-13)
+    conductance, capacitance = metrics.port_admittance(frequency, current, current / np.abs(admittance), 1e4)
+    assert conductance == pytest.approx(-0.2e-6, rel=2e-3, abs=0)
+    assert capacitance == pytest.approx(10e-15, rel=2e-3, abs=0)
+
+
+@pytest.mark.parametrize("change", ["short", "zero", "probe", "length", "nan", "falling"])
 def test_port_admittance_rejects_bad_spectra(change):
     frequency, current, voltage = port_spectrum(1e-13)
     probe = 1e5
@@ -139,6 +152,9 @@ def test_port_admittance_rejects_bad_spectra(change):
         probe = -1e5
     elif change == "length":
         voltage = voltage[:-1]
+    elif change == "falling":
+        point = int(np.argmin(np.abs(frequency - 1e8)))
+        voltage[point] = voltage[point - 1] * 1.01
     else:
         voltage[5] = np.nan
     with pytest.raises(ValueError):

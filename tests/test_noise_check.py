@@ -8,7 +8,7 @@ import numpy as np
 import pytest
 
 from puf import noise_check
-from puf.resolve_files import read_cells
+from puf.resolve_files import Brackets, read_cells
 
 ROOT = Path(__file__).resolve().parents[1]
 GOOD = ROOT / "tests" / "cases" / "resolve_good"
@@ -65,6 +65,119 @@ def test_poisson_interval_rejects_a_fraction():
         noise_check.poisson_interval(2.5)
 
 
+def test_poisson_binomial_of_known_cells():
+    assert noise_check.poisson_binomial([0.5, 0.5]) == pytest.approx([0.25, 0.5, 0.25], abs=1e-12)
+    assert noise_check.poisson_binomial([0.1, 0.0]) == pytest.approx([0.9, 0.1, 0.0], abs=1e-12)
+    probabilities = np.array([0.1, 0.2, 0.3, 0.45, 0.02])
+    distribution = noise_check.poisson_binomial(probabilities)
+    counts = np.arange(distribution.size)
+    assert distribution.sum() == pytest.approx(1.0, abs=1e-12)
+    assert np.sum(counts * distribution) == pytest.approx(probabilities.sum(), rel=1e-9)
+    variance = np.sum(counts ** 2 * distribution) - probabilities.sum() ** 2
+    assert variance == pytest.approx(np.sum(probabilities * (1 - probabilities)), rel=1e-9)
+
+
+@pytest.mark.parametrize("probabilities", [[], [0.5, 1.5], [-0.1], [0.2, np.nan]])
+def test_poisson_binomial_rejects_bad_probabilities(probabilities):
+    with pytest.raises(ValueError):
+        noise_check.poisson_binomial(probabilities)
+
+
+def test_count_test_of_fair_coins():
+    assert noise_check.count_test(0, [0.5] * 10) == pytest.approx(2 / 1024, rel=1e-9)
+    assert noise_check.count_test(10, [0.5] * 10) == pytest.approx(2 / 1024, rel=1e-9)
+    assert noise_check.count_test(5, [0.5] * 10) == 1.0
+
+
+def test_count_test_catches_a_factor_of_two_either_way():
+    estimate = [0.01] * 4000
+    assert noise_check.count_test(40, estimate) > 0.5
+    assert noise_check.count_test(20, estimate) < 0.01
+    assert noise_check.count_test(80, estimate) < 0.01
+
+
+@pytest.mark.parametrize("count", [-1, 3, 1.5])
+def test_count_test_rejects_a_count_out_of_range(count):
+    with pytest.raises(ValueError):
+        noise_check.count_test(count, [0.5, 0.5])
+
+
+@pytest.mark.parametrize("count, low, high", [(0, 0.0, 0.088097), (5, 0.041860, 0.268033),
+                                              (20, 0.338018, 0.661982), (40, 0.911903, 1.0)])
+def test_binomial_interval(count, low, high):
+    assert noise_check.binomial_interval(count, 40) == pytest.approx((low, high), abs=2e-6)
+
+
+@pytest.mark.parametrize("count, trials", [(41, 40), (-1, 40), (2, 0), (2.5, 40)])
+def test_binomial_interval_rejects_bad_counts(count, trials):
+    with pytest.raises(ValueError):
+        noise_check.binomial_interval(count, trials)
+
+
+def test_cell_range_of_a_bracket():
+    sigma = 0.3e-9
+    assert noise_check.cell_range(sigma, 2 * sigma, sigma) == pytest.approx((0.0227501, 0.1586553), rel=1e-5)
+    assert noise_check.cell_range(0.0, math.inf, sigma) == (0.0, 0.5)
+    with pytest.raises(ValueError):
+        noise_check.cell_range(2 * sigma, sigma, sigma)
+
+
+# COMPARISON
+
+def brackets_of(low, high):
+    return Brackets(side=np.ones(len(low)), low=np.array(low), high=np.array(high),
+                    levels=np.zeros((1, len(low))))
+
+
+def test_compare_counts_flips_per_seed_and_per_cell():
+    sigma = 0.3e-9
+    decisions = np.array([1, 0, 1, 0], dtype=np.int8)
+    probabilities = np.array([0.4, 0.02, 0.0, 0.0])
+    sigmas = np.full(4, sigma)
+    brackets = brackets_of([0.0, 0.6e-9, 1.2e-9, 1.2e-9], [0.15e-9, 0.9e-9, math.inf, math.inf])
+    finals = {0: decisions.copy(), 1: np.array([0, 0, 1, 0]), 2: np.array([0, 1, 1, 1]), 3: decisions.copy()}
+    summary = noise_check.compare(decisions, probabilities, sigmas, brackets, finals, [1, 2, 3])
+    assert summary["per_seed"] == [1, 3, 0]
+    assert summary["count"] == 4
+    assert summary["count_pct"] == pytest.approx(100 * 4 / 12)
+    assert summary["expected"] == pytest.approx(3 * 0.42)
+    assert summary["estimate_pct"] == pytest.approx(100 * 0.42 / 4)
+    assert summary["quiet_differences"] == 0
+    assert sum(summary["readouts"]) == pytest.approx(3.0)
+    cells = {cell["index"]: cell for cell in summary["cells"]}
+    assert sorted(cells) == [0, 1, 3]
+    assert cells[0]["flips"] == 2 and cells[0]["consistent"]
+    # One flip in three readouts lies far above what a balancing current of 1.2 nA or more allows.
+    assert cells[3]["flips"] == 1 and cells[3]["most"] < 1e-4 and not cells[3]["consistent"]
+
+
+def test_compare_tests_the_total_count_in_both_directions():
+    decisions = np.zeros(256, dtype=np.int8)
+    probabilities = np.full(256, 0.01)
+    sigmas = np.full(256, 0.3e-9)
+    brackets = brackets_of(np.full(256, 0.6e-9), np.full(256, 0.7e-9))
+    seeds = list(range(1, 41))
+
+    def summary(flips_per_seed):
+        finals = {0: decisions.copy()}
+        for noise_seed in seeds:
+            finals[noise_seed] = decisions.copy()
+            finals[noise_seed][:flips_per_seed] = 1
+        return noise_check.compare(decisions, probabilities, sigmas, brackets, finals, seeds)
+
+    assert summary(3)["agrees"] and summary(3)["count"] == 120
+    assert not summary(1)["agrees"]
+    assert not summary(6)["agrees"]
+
+
+def test_compare_without_a_run_fails():
+    decisions = np.zeros(4, dtype=np.int8)
+    brackets = brackets_of([0.0] * 4, [1e-9] * 4)
+    with pytest.raises(noise_check.NoiseCheckError, match="noise seeds \\[2\\]"):
+        noise_check.compare(decisions, np.zeros(4), np.full(4, 1e-10), brackets,
+                            {0: decisions, 1: decisions}, [1, 2])
+
+
 # DECKS
 
 def test_netlist_of_a_run_deck(tmp_path):
@@ -97,12 +210,18 @@ def test_quiet_sources_start_at_the_precharge_edge():
 # REPORT
 
 def test_report_table():
-    result = {"sample": "ff_sample_1", "seed": 1, "noise_seeds": 40, "sigma_pa": 312.4, "estimate_pct": 0.5361,
-              "count": 55, "count_pct": 0.537, "low_pct": 0.405, "high_pct": 0.699, "agrees": True,
-              "quiet_differences": 0, "cells": [(40, 0.45, 13)]}
+    result = {"sample": "ff_sample_1", "seed": 1, "noise_seeds": 3, "sigma_pa": 312.4, "estimate_pct": 0.5361,
+              "least_pct": 0.31, "most_pct": 0.92, "expected": 4.12, "count": 5, "count_pct": 0.651,
+              "low_pct": 0.212, "high_pct": 1.519, "p_value": 0.62, "agrees": True, "quiet_differences": 0,
+              "per_seed": [2, 0, 3], "readouts": [0.5, 1.2, 0.9, 0.3, 0.1],
+              "cells": [{"index": 40, "sigma_pa": 301.0, "estimate": 0.45, "least": 0.3, "most": 0.5,
+                         "flips": 2, "interval": (0.094, 0.992), "consistent": True}]}
     report = noise_check.format_report("ff", [result])
-    assert "| ff_sample_1 | 1 | 40 | 312 | 0.536 | 55 | 0.537 | 0.405 to 0.699 | yes | 0 |" in report
-    assert "| 2 | 8 | 45.00 | 13 of 40 |" in report
+    assert ("| ff_sample_1 | 1 | 3 | 312 | 0.536 | 0.310 to 0.920 | 4.1 | 5 | 0.651 | 0.212 to 1.519 "
+            "| 0.620 | yes | 0 |") in report
+    assert "| 3 | 3 |" in report
+    assert "| 0 | 1 | 0.5 |" in report and "| 3 | 1 | 0.3 |" in report
+    assert "| 2 | 8 | 301 | 45.00 | 30.00 to 50.00 | 2 of 3 | 9.4 to 99.2 | yes |" in report
 
 
 # COMMAND
@@ -143,10 +262,10 @@ def test_check_on_a_stub_counts_no_flips(tmp_path):
     report = (tmp_path / "out" / "noise_check.md").read_text()
     row = [line for line in report.splitlines() if line.startswith("| tt_sample_1")][0].split(" | ")
     assert row[1:3] == ["3", "2"]
-    assert row[5] == "0" and row[9] == "0 |"
+    assert row[7] == "0" and row[12] == "0 |"
     assert float(row[4]) > 0
     # The stub's estimate is far above a count of nothing, so the check reports a disagreement.
-    assert row[8] == "no"
+    assert float(row[10]) < 0.05 and row[11] == "no"
     assert result.returncode == 1
 
 

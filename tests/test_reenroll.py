@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from puf.reenroll import complement_ic, deck, differing
+from puf.reenroll import complement_ic, deck, differing, ignored_initial_state
 
 
 def test_complement_stores_the_opposite_bit():
@@ -9,8 +9,8 @@ def test_complement_stores_the_opposite_bit():
     bits[17] = 1
     lines = complement_ic(bits).splitlines()[1:]
     assert len(lines) == 256
-    assert lines[0] == ".ic v(xr0.xc0.q)={vdd} v(xr0.xc0.qb)=0"
-    assert lines[17] == ".ic v(xr1.xc1.q)=0 v(xr1.xc1.qb)={vdd}"
+    assert lines[0] == ".ic v(xarr.xr0_xc0_q)={vdd} v(xarr.xr0_xc0_qb)=0"
+    assert lines[17] == ".ic v(xarr.xr1_xc1_q)=0 v(xarr.xr1_xc1_qb)={vdd}"
 
 
 @pytest.mark.parametrize("bad", [np.zeros(255, dtype=int), np.full(256, 2), np.full(256, 0.5)])
@@ -36,3 +36,10 @@ def test_deck_includes_initial_state_before_the_control():
     text = deck("t", "h.spice", "n.spice", "core.spi", "tran.spi", "c.ic").splitlines()
     assert text.index(".include c.ic") < text.index(".include tran.spi")
     assert ".include c.ic" not in deck("t", "h.spice", "n.spice", "core.spi", "tran.spi")
+
+
+def test_dropped_initial_condition_fails(tmp_path):
+    (tmp_path / "run.log").write_text("Warning : IC on non-existent node - xarr.xr0_xc0_q, ignored\n")
+    assert "xarr.xr0_xc0_q" in ignored_initial_state("complement", tmp_path)
+    (tmp_path / "run.log").write_text("Note: Simulation executed from .control section\n")
+    assert ignored_initial_state("complement", tmp_path) is None

@@ -14,12 +14,12 @@ GOOD = ROOT / "tests" / "cases" / "resolve_good"
 SCRIPT = ROOT / "benches" / "resolve_post.py"
 
 
-def run_post(folder):
+def run_post(folder, *arguments):
     environment = dict(os.environ)
     environment.pop("SIGNOFF_DIR", None)
     if folder is not None:
         environment["SIGNOFF_DIR"] = str(folder)
-    return subprocess.run([sys.executable, str(SCRIPT)], cwd=ROOT, env=environment,
+    return subprocess.run([sys.executable, str(SCRIPT), *arguments], cwd=ROOT, env=environment,
                           capture_output=True, text=True)
 
 
@@ -77,6 +77,38 @@ def test_the_largest_sigma_in_either_order(tmp_path):
     backward = figures(run_post(tmp_path).stdout)
     assert backward["noise_sigma_max_pa"] == pytest.approx(forward["noise_sigma_max_pa"], rel=1e-6, abs=0)
     assert backward["noise_flip_pct"] == pytest.approx(forward["noise_flip_pct"], rel=1e-6, abs=0)
+
+
+def with_probe(folder, probe_ohms):
+    """Rewrite the known run's spectra as the .noise of its port (-0.2 uS, 10 fF) under another probe."""
+    lines = [line for line in (folder / "noise.txt").read_text().splitlines() if not line.startswith("probe_ohms")]
+    (folder / "noise.txt").write_text("\n".join(lines + [f"probe_ohms {probe_ohms:g}"]) + "\n")
+    for name in ("noise_0_0.txt", "noise_7_14.txt"):
+        table = np.loadtxt(folder / name, skiprows=2)
+        total = -0.2e-6 + 1 / probe_ohms + 2j * np.pi * table[:, 0] * 10e-15
+        rows = [f"{frequency:.10e} {current:.10e} {current / abs(admittance):.10e}"
+                for frequency, current, admittance in zip(table[:, 0], table[:, 1], total)]
+        (folder / name).write_text("frequency inoise_spectrum onoise_spectrum\n" + "\n".join(rows) + "\n")
+
+
+def test_figures_do_not_follow_a_stiff_probe(tmp_path):
+    shutil.copytree(GOOD, tmp_path, dirs_exist_ok=True)
+    with_probe(tmp_path, 1e4)
+    result = run_post(tmp_path)
+    assert result.returncode == 0, result.stderr
+    stiff = figures(result.stdout)
+    known = figures(run_post(GOOD).stdout)
+    for name in ("noise_flip_pct", "noise_sigma_pa", "noise_sigma_max_pa"):
+        assert stiff[name] == pytest.approx(known[name], rel=1e-6, abs=0)
+
+
+def test_a_probe_that_does_not_hold_the_pair_fails(tmp_path):
+    shutil.copytree(GOOD, tmp_path, dirs_exist_ok=True)
+    with_probe(tmp_path, 1e6)
+    result = run_post(tmp_path)
+    assert result.returncode != 0
+    assert "does not hold cell (0, 0)" in result.stderr
+    assert result.stdout == ""
 
 
 def test_bisection_against_the_transient_fails(tmp_path):

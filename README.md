@@ -50,14 +50,24 @@ array (doc/puf_array.png, doc/puf_cell.png) passes DRC, LVS and its leakage row
 in `signoff run signoff/array.toml` (SIGNOFF PASS, 0.336 nA at ff). The cell is
 7.68 x 6.35 um and the array with its dummy ring 138.2 x 114.3 um.
 
-The noise-flip estimate now follows each cell's own decision. A bounded
-bisection finds, for every cell, the constant differential current at its Q and
-QB that reverses its decision, and the cell's noise is referred to that same
-injection through the cell's linear response between the two transients that
-bracket it, with noise densities from .noise of a stated sample of cells. It is
-an estimate from .noise, since ngspice has no periodic noise analysis and its
-devices are silent in transient. Its check by a count with seeded transient
-noise (`make noise-check`) is not recorded yet.
+The noise-flip estimate follows each cell's own decision. A three-step
+bisection from 0.3 nA brackets the constant differential current at Q and QB
+that reverses each cell, the difference of the two transients that bracket it
+gives the cell's linear response next to its separatrix, and the noise is carried
+along that response to the decision and referred to the same current. The
+density is the mean input-referred one of eight sampled cells from .noise at the
+balanced precharge point, where a noiseless probe across Q and QB holds each
+pair. The probe's value does not enter while it is at least ten times stiffer
+than the pair, and the post script refuses one that is not. The estimate assumes
+that the noise keeps its balanced-point density through precharge, that every
+cell has the sampled mean density, that the response is linear up to 40 mV of
+separation, and that the balancing current is uniform in its bracket. Cells that
+no step reversed give a bound, and 1/f noise below 1 Hz is left out. It is an
+estimate from .noise, since ngspice has no periodic noise analysis and its
+devices are silent in transient. A count under seeded transient noise
+(the two steps of `make noise-check`, work tree of 2026-12-23, ff, two samples
+of 40 seeds) agrees with it, with 81 flips against 79.0 expected and 33 against
+32.2, as the note Noise-flip check records.
 
 ## Getting started
 

@@ -36,12 +36,12 @@ both halves at the balanced point):
 The row stays printed and unmet. The design instead lets the pair regenerate:
 every precharge starts from Q = QB = 0 (the eq phase, below), so the pair's own
 mismatch decides the latch from a symmetric start, like a sense amplifier. The
-split and the noise for the noise-flip estimate are both taken at the balanced
-operating point, with a noiseless 1 MOhm probe across Q and QB that holds the
-loop gain below one there, so that their ratio is the one the decision sees.
-The resolve bench prints decision_agreement_pct, the share of cells whose
-latched state has the sign of that split: 90% to 96% over every corner and
-seed of the signoff run of 2026-12-23 (commit 46ab226).
+first noise estimate took split and noise at the balanced operating point with
+a 1 MOhm probe across Q and QB, and its figure moved with the probe's value,
+while 4% to 10% of cells decided against the sign of that split. The estimate
+now follows each cell's own decision (the note Noise-flip check), and its
+.noise operating point uses a 0.1 MOhm probe, which the post script refuses
+unless it is at least ten times stiffer than every sampled cell.
 
 ### Low-threshold precharge devices: environmental flips of 51% to 71% at ff
 
@@ -57,6 +57,18 @@ was 1.0 to 1.8 mV against a split spread of 15 to 24 mV (resolve at ss and ff,
 two samples each). Fix: an 18 fF MIM capacitor (3 x 3 um) on each node, which
 gives 0.7% to 2.05% over every corner and seed (signoff run of 2026-12-23,
 commit 46ab226).
+
+### The noise estimate followed the probe
+
+- With a 1 MOhm probe, only three to seven times stiffer than the pair at ff,
+  each cell's offset moved the .noise operating point, and noise_flip_pct fell
+  by 2.1% against 0.1 MOhm, where 10 kOhm and 0.1 MOhm agree to 0.1% (resolve
+  at ff, two samples, work tree of 2026-12-23). Fix: the post script refuses a
+  probe that is less than ten times stiffer than any sampled cell.
+- The port capacitance was read against the conductance at 1 Hz, which a stiff
+  probe made badly conditioned (one cell read 11.8 fF in place of 10.2 fF at
+  10 kOhm). Fix: it is read from the rise of |Y|^2 between the two highest
+  frequencies.
 
 ### The precharge operating point landed on latched states
 
@@ -97,8 +109,14 @@ reads 54 pJ. Attempts:
   133.2 pJ (two samples), under the 135 pJ design target, with 0 bits read
   wrong at tt, ff, sf and fs. At ss both samples read 32 and 38 bits wrong,
   captured 15 of 16 reads, and the bench's phase measures found PCH rising at
-  2 ps (signoff run of 2026-12-23 on commit f3ffe93). The cause is not traced
-  yet, and the function row stands on the pending list.
+  2 ps (signoff run of 2026-12-23 on commit f3ffe93). The cause was the
+  operating point, not the read path. With device bypass on, ngspice's gmin
+  stepping settled every buffer output of the bench and the co-simulated
+  sequencer near 0.76 V at ss, so the run began mid-swing. The same deck
+  without bypass found 3 nV on the clock and PCH. Fix: the readout bench runs
+  without bypass. `signoff sim signoff/puf.toml readout --corner ss --samples 2`
+  on the work tree of 2026-12-23 (extracted array) then read 0 bits wrong with
+  16 reads in both samples, at 101.3 and 102.6 pJ.
 
 ## Layout
 
@@ -159,6 +177,16 @@ drawn array, on 2026-12-23.
 - The sequencer's X-check failed at every edge, because Icarus 13's `$isunknown`
   returns 1 for some concatenations. Fix: the outputs are gathered into one
   vector first.
+- The uniqueness runs on the extracted array took 3.6 CPU minutes a seed,
+  because their decks chose no solver and ngspice used its default sparse
+  solver on the extraction's 10,602 capacitors. Fix: `.options klu` in the
+  drawn cores, 54 s a seed with the same splits.
+- ngspice only warns about an `.ic` on a node that does not exist, so a
+  renamed cell node could leave the reenroll bench's complement start unset
+  and its row pass falsely. Fix: the reenroll command fails on that warning.
+- The flip row of the drawn array first ran at tt, which is its own reference
+  condition, so no cell could flip and the row could never fail. Fix: the row
+  runs at ss, where `make extracted-corners` found the most flips.
 
 ## Periphery
 
@@ -169,6 +197,15 @@ drawn array, on 2026-12-23.
 - The output clamp fought the output driver while STANDBY was high and VDDP
   still up (DOUT at 1.41 V, tt). Fix: the driver is a NOR of the latch and
   STANDBY.
+- The bias block drew 1000.8 nA from VDD in its on state at ss, 1.95 V and
+  -20 C, over the project's 1000 nA row, and 60 nA at ss and 1.6 V (`make
+  crossings`, 2026-12-23). The kit's ss model of the high-threshold PMOS at
+  w=0.42 um and l=0.4 to 0.5 um leaks 0.54 uA at -20 C and 1.5 uA at 85 C with
+  its gate off and 1.95 V across it, where the same device leaks a few pA at
+  tt, ff, sf and fs, and l=0.35 or 0.6 um and w=0.55 um leak a few pA at ss
+  (one-device operating points, 2026-12-23). Every off decode PMOS of the bias
+  block and the header drew it. Fix: those thirteen devices are 0.6 um long.
+  The same crossing then gave 0.13 nA at ss, 1.95 V and -20 C.
 
 ## CPU time of one run of each bench
 
