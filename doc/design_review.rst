@@ -148,11 +148,12 @@ identifiers are those of the review.
      - High
      - The cell was drawn first (7.68 x 6.35 um), and every bench on the
        schematic array takes the extracted line capacitances from one generated
-       file (scripts/make_wire_loads.py). The read path ends each word line once
-       the sense amplifiers have fired, so a read no longer swings the bitlines
-       fully. Design target 135 pJ at tt.
-     - The energy row (readout bench, tt, two samples), with the target stated in
-       the README.
+       file (scripts/make_wire_loads.py). The readout, row read, standby and
+       reenroll benches simulate the extracted array itself. The read path ends
+       each word line once the sense amplifiers have fired, so a read no longer
+       swings the bitlines fully. Design target 135 pJ at tt.
+     - The energy row (readout bench on the extracted array, tt, two samples),
+       with the target stated in the README.
    * - DR-14
      - The noise-flip estimate moved with the value of the analysis probe across
        Q and QB, took sigma from one cell, and used a split whose sign 4% to 10%
@@ -173,6 +174,8 @@ identifiers are those of the review.
      - CI took 70.6 minutes on a fresh clone on one machine, and the model, the
        extracted benches, the flow and the faults are still to come.
      - High
-     - CPU time of the readout and resolve benches cut; the whole-run time of each
-       configuration, wall and CPU, is printed by `make signoff`.
-     - The times printed by `.ci/run`.
+     - Open. The whole-run time of each configuration, wall and CPU, is printed
+       by `make signoff`. The readout bench now runs without device bypass, which
+       gave a false operating point at ss, and on the extracted array, and takes
+       about 9.4 CPU minutes a run at tt, over its 4-minute budget.
+     - The times printed by `.ci/run`; the cut itself is not done yet.

@@ -29,26 +29,44 @@ sequence from a 50 MHz clock.
 
 ## Results
 
-The figures below come from `signoff run signoff/puf.toml` on 2026-12-23 on
-commit f3ffe93, on the schematic array with the extracted line capacitances of
-the drawn array as wire loads. That run failed on one row outside the pending
-list (function at ss), which is now listed. Samples are fixed mismatch seeds.
+The figures below come from `.ci/run` on a clean clone of commit 2f2378b on
+2026-12-23 (`signoff run signoff/puf.toml`, SIGNOFF OPEN, 21 of 29 items passed,
+every other item on the pending list). readout, rowread, standby, reenroll and
+the drawn-array rows simulate the extracted array with the schematic periphery;
+resolve, uniqueness and bias run on the schematic array with the extracted line
+capacitances as wire loads. Samples are fixed mismatch seeds.
 
-| Row | Limit | Worst | Corners and samples | Status |
-|---|---|---|---|---|
-| Environmental flips, stretch | at most 3% | 0.78% | 5 corners x 8 | met |
-| Energy, one enrollment and 16 reads | at most 150 pJ | 133.2 pJ | tt x 2 | met, under the 135 pJ design target |
-| Standby current, header and bias off | at most 10 nA | 6.39 nA | ff | met, schematic array |
-| Row read, clock edge to valid word | at most 8 ns | 2.86 ns | every corner | met, schematic array |
-| Bitline split at the sense enable | at least 150 mV | 234 mV | every corner | met |
-| Whole macro, bits read wrong | 0 | 38 | ss x 2 | missed at ss, listed |
-| Precharge pair loop gain | at most 0.9 | 1.60 to 2.75 | 5 corners x 8 | missed, listed |
-| Enrollment after a reset in the ramp, bits that differ | 0 | 0 | ss, ff x 2 | met |
+| Row | Limit | Worst | Corners and samples | Array | Status |
+|---|---|---|---|---|---|
+| Environmental flips, stretch | at most 3% | 0.78% | 5 corners x 8 | schematic | met |
+| Uniqueness | 42% to 58% | 49.2% | tt, 8 seeds | schematic | met |
+| Uniformity | 35% to 65% | 57.8% | 5 corners x 8 | schematic | met |
+| Noise flips, estimate | at most 3% | 0.77% | 5 corners x 8 | schematic | met |
+| Energy, one enrollment and 16 reads | at most 150 pJ | 133.9 pJ | tt x 2 | extracted | met, under the 135 pJ design target |
+| Standby current, header and bias off | at most 10 nA | 6.84 nA | ff | extracted | met |
+| Row read, clock edge to valid word | at most 8 ns | 2.86 ns | ss | extracted | met |
+| Bitline split at the sense enable | at least 150 mV | 216 mV | every corner | extracted | met |
+| Whole macro, bits read wrong | 0 | 0 | 5 corners x 2 | extracted | met |
+| Environmental flips, drawn array | at most 5% | 0.78% | ss x 8 | extracted | met |
+| Uniformity and uniqueness, drawn array | as above | 55.9%, 50.3% | tt x 8 | extracted | met |
+| Enrollment after a reset in the ramp, bits that differ | 0 | 0 | ss, ff x 2 | extracted | met |
+| Precharge pair loop gain | at most 0.9 | 1.60 to 2.75 | 5 corners x 8 | schematic | missed, listed |
 
-The other rows of that run passed; `signoff run` prints them all. The drawn
-array (doc/puf_array.png, doc/puf_cell.png) passes DRC, LVS and its leakage row
-in `signoff run signoff/array.toml` (SIGNOFF PASS, 0.336 nA at ff). The cell is
-7.68 x 6.35 um and the array with its dummy ring 138.2 x 114.3 um.
+The drawn array (doc/puf_array.png, doc/puf_cell.png) passes DRC, LVS and its
+leakage row in `signoff run signoff/array.toml` in the same CI run (SIGNOFF
+PASS, 0.336 nA at ff). The cell is 7.68 x 6.35 um and the array with its dummy
+ring 138.2 x 114.3 um. The whole of `.ci/run` took 3049 s, over the 40-minute
+target, which stays on the pending list.
+
+Recorded runs outside CI:
+
+- `make crossings` (doc/crossings.md): bias, standby, rowread and resolve at
+  slow and cold at both supplies, fast and hot at 1.6 V, and the passives
+  against the transistors. Every row is met there except the loop gain.
+- `make extracted-corners` (doc/extracted_corners.md): resolve and uniqueness
+  on the drawn array at ss, ff, sf and fs, all met. That run was made before the
+  decode PMOS of the header and bias were lengthened to 0.6 um.
+- `make noise-check` (doc/noise_check.md), below.
 
 The noise-flip estimate follows each cell's own decision. A three-step
 bisection from 0.3 nA brackets the constant differential current at Q and QB
@@ -102,12 +120,13 @@ signoff/pending, which is the one list of what is not met or not built.
 | puf/ | the FHD, uniformity, uniqueness and noise-flip code |
 | tests/ | pytest tests, with their inputs in tests/cases/ |
 | signoff/ | the sign-off configuration, its locked limits and the pending list |
-| scripts/ | generators of committed deck fragments |
-| doc/ | the design review table and the design failures |
+| scripts/ | generators of committed deck fragments, the layout pictures and the recorded runs |
+| doc/ | the design review table, the design failures and the recorded runs |
 
 ## Notes
 
 - The precharge pair's loop gain is above one in this kit, so each cell latches
   during precharge from the symmetric start that the eq phase gives it.
 - `make layout` draws the array into build/layout; `make pictures` redraws the
-  PNGs; `make crossings` and `make noise-check` are recorded runs outside CI.
+  PNGs; `make crossings`, `make extracted-corners` and `make noise-check` are
+  recorded runs outside CI.

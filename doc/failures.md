@@ -232,3 +232,30 @@ KLU took a third off the matrix time. Each run of the array also holds 2 to
 3 GB of memory, so the machine takes about one run for each 3 GB: a first
 attempt at twelve runs at once was ended by the kernel's out-of-memory killer. The Makefile sets the sign-off's parallel runs from the
 free memory, and the uniqueness command runs two seeds at a time.
+
+Measured on 2026-12-23 on a copy of the work tree with the extracted array
+(user CPU seconds a run, one run at a time beside other jobs, about 25% noise):
+
+- readout takes about 540 to 570 s at tt and ss, over its 4-minute budget.
+  Without device bypass and on the extracted array each Newton iteration costs
+  about 23 ms against 10 ms before. The run makes about 5,200 time points at
+  4.6 iterations each, and about 17 points follow each of the bench clock's
+  210 edges, because ngspice cuts the step to a tenth after every breakpoint.
+  Neither the maximum step nor interp moves the count.
+- resolve takes about 115 s at ss: 81 s in its five transients, 19 s in the
+  eight .noise runs, the rest in parsing and control loops. More than half of
+  each transient's points fall before the PCH edge, because the step is capped
+  at 5 ns.
+- Tried and not taken, each with its effect on the readout at tt: gear
+  integration (slower, read energy 2.5 pJ lower), reltol 2e-3, chgtol 1e-13 and
+  xmu 0.4 (the 64 to 400 ns charge moved 13%, 8% and 3%), minbreak 150 ps
+  (half the points, but the clock rang by 0.1 V and 5 bits read wrong with
+  xmu 0.45), a uic start (21% faster with bypass, wake energy 0.93 pJ lower).
+  .noise aborts under KLU, so the noise runs keep the sparse solver.
+- Found to hold the figures, not yet merged: in resolve a 10 ns step cap with
+  trtol 3 (9% to 14% less CPU, g_min_v 0.3 mV higher, noise_flip_pct at ff
+  2.9% lower), and in readout convabsstep=10, which lifts XSPICE's 0.1 V limit
+  on each Newton step of a bridge input (4% to 7% less CPU, energy within
+  0.16 pJ). The readout needs a clock stimulus with fewer breakpoints, or a
+  sound start with bypass, to reach its budget.
+
