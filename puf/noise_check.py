@@ -236,9 +236,7 @@ def run_sample(folder, seeds, jobs, out):
             f"noise count, mismatch seed {seed}, noise seed {noise_seed}", netlist, sources))
         decks[noise_seed] = run
 
-    labels = {noise_seed: f"{folder.name} noise seed {noise_seed}" for noise_seed in decks}
-    finals = run_responses({labels[noise_seed]: run for noise_seed, run in decks.items()}, COUNT_FILE, jobs)
-    finals = {noise_seed: finals[labels[noise_seed]] for noise_seed in decks}
+    finals = run_responses(decks, COUNT_FILE, jobs, lambda noise_seed: f"{folder.name} noise seed {noise_seed}")
 
     summary = compare(corner.bits, probabilities, sigmas, brackets, finals, seeds)
     return {"sample": folder.name, "seed": seed, **summary}

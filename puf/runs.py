@@ -47,21 +47,21 @@ def run_failure(label, folder, returncode):
     return None
 
 
-def run_responses(folders, result_file, jobs=None):
-    """Run the deck of each labelled folder, jobs at a time, and return the response bits that
-    each wrote to result_file; every failure is listed in one RunError."""
+def run_responses(folders, result_file, jobs=None, label=str):
+    """Run the deck of each folder, jobs at a time, and return by the same keys the response bits
+    that each wrote to result_file; every failure is listed in one RunError, named by label(key)."""
     with ThreadPoolExecutor(max_workers=jobs or len(folders)) as pool:
         returncodes = dict(zip(folders, pool.map(run_deck, folders.values())))
 
     failures = []
     responses = {}
-    for label, folder in folders.items():
-        failure = run_failure(label, folder, returncodes[label])
+    for key, folder in folders.items():
+        failure = run_failure(label(key), folder, returncodes[key])
         if failure is None:
             try:
-                responses[label] = read_cells(Path(folder) / result_file).bits
+                responses[key] = read_cells(Path(folder) / result_file).bits
             except ValueError as error:
-                failure = f"{label}: {error}"
+                failure = f"{label(key)}: {error}"
         if failure:
             failures.append(failure)
     if failures:

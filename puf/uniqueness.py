@@ -45,8 +45,7 @@ def run_seeds(work, header, netlist, core, tran, seeds=SEEDS, jobs=None):
         (folder / "deck.sp").write_text(seed_deck(seed, header, netlist, core, tran))
         folders[seed] = folder
 
-    responses = run_responses({f"seed {seed}": folder for seed, folder in folders.items()}, RESPONSE_FILE, jobs)
-    return {int(label.split()[1]): bits for label, bits in responses.items()}
+    return run_responses(folders, RESPONSE_FILE, jobs, lambda seed: f"seed {seed}")
 
 
 def uniqueness_figures(responses):
