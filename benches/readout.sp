@@ -29,7 +29,10 @@ xmout ibias ibias_ref vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd
 .param read_edge = {enroll_cycles + 6}
 .param t_stop = {(read_edge + 17.2)*tclk}
 .param t_count = {(read_edge - 4)*tclk}
-vclk clk_src 0 pulse(0 {vdd} {tclk/2} 100p 100p {tclk/2 - 100p} {tclk})
+* The clock source ramps over 400 ps, centred where a 100 ps ramp would cross vdd/2.
+* The buffer gives the macro a 110 ps edge, and the run takes 15% fewer time points,
+* since ngspice cuts its step to a tenth of the last one at the end of every ramp.
+vclk clk_src 0 pulse(0 {vdd} {tclk/2 - 150p} 400p 400p {tclk/2 - 400p} {tclk})
 vrst rst_src 0 pwl(0 0 {1.2*tclk} 0 {1.2*tclk + 100p} {vdd})
 venroll enroll_src 0 pwl(0 0 {3.2*tclk} 0 {3.2*tclk + 100p} {vdd})
 vrow0 row0_src 0 pulse(0 {vdd} {t_count + 0.6*tclk} 100p 100p {tclk - 100p} {2*tclk})
@@ -82,15 +85,17 @@ xws xm.sae 0 puf_sense_wires
 
 * SIMULATOR SETTINGS
 * The time step may grow to 5 ns between clock edges. With any XSPICE device ngspice
-* cuts trtol from 7 to 1, which doubled the time points; xtrtol restores the default.
-* Device bypass stays off: with it the operating point at ss settled every buffer
-* output near 0.76 V, and the run read 32 to 38 bits wrong.
-.options klu
+* cuts trtol from 7 to 1, which doubled the time points. xtrtol sets 3: at 7 the
+* wake-up surge rang and the energy came out 1.8 pJ high at tt against runs at
+* trtol 1 or reltol 1e-4, at 3 it is within 0.05 pJ of them.
+* convabsstep lifts XSPICE's 0.1 V limit on each Newton step of a bridge input.
+* Device bypass stays off: it moves the energy of each phase by up to 1 pJ.
+.options klu convabsstep=10
 .tran 1n {t_stop} 0 5n
 
 .control
 set noaskquit
-set xtrtol=7
+set xtrtol=3
 save v(clk) v(done) v(pch) v(rd_en) v(row0) v(row1) v(row2) v(row3) i(vdd)
 save v(word0) v(word1) v(word2) v(word3) v(word4) v(word5) v(word6) v(word7) v(word8) v(word9) v(word10) v(word11) v(word12) v(word13) v(word14) v(word15)
 foreach r 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15

@@ -1,5 +1,7 @@
 * Resolve bench on the drawn array: precharge and ramp at the corner and at the reference conditions
 .include benches/include/drawn_core.spi
+* Time steps as in the resolve bench
+.options trtol=3
 .csparam vdd_now = {vdd}
 .csparam vdd_ref_now = {vdd_ref}
 .csparam temp_ref_now = {temp_ref}
@@ -26,7 +28,7 @@ end
 * the end of precharge at its own time point.
 
 * CORNER TRANSIENT
-tran 5n $&t_stop uic
+tran 5n $&t_stop 0 10n uic
 let pre = floor(length(time) * (1 - mean(time ge (t_pre_end - 1e-13))) + 0.5)
 if abs(time[pre] - t_pre_end) gt 1e-12
   echo "Error: no time point at the end of precharge"
@@ -50,7 +52,7 @@ else
   reset
   option temp = $&temp_ref_now
   option klu
-  tran 5n $&t_stop uic
+  tran 5n $&t_stop 0 10n uic
   let pre = floor(length(time) * (1 - mean(time ge (t_pre_end - 1e-13))) + 0.5)
   if abs(time[pre] - t_pre_end) gt 1e-12
     echo "Error: no time point at the end of precharge"

@@ -142,7 +142,9 @@ cd15 dout15 0 20f
 + v(xm.xsa6.out)=0 v(xm.xsa7.out)=0 v(xm.xsa8.out)=0 v(xm.xsa9.out)={vdd} v(xm.xsa10.out)=0 v(xm.xsa11.out)={vdd}
 + v(xm.xsa12.out)={vdd} v(xm.xsa13.out)=0 v(xm.xsa14.out)={vdd} v(xm.xsa15.out)=0
 
-.options klu
+* Skipping the plain Newton start saves about 100 operating-point iterations, each
+* slowed by the 528 .ic nodes. The row's figures at ss did not move.
+.options klu noopiter
 .tran 100p {3.5*tclk}
 
 .control

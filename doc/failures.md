@@ -252,10 +252,71 @@ Measured on 2026-12-23 on a copy of the work tree with the extracted array
   (half the points, but the clock rang by 0.1 V and 5 bits read wrong with
   xmu 0.45), a uic start (21% faster with bypass, wake energy 0.93 pJ lower).
   .noise aborts under KLU, so the noise runs keep the sparse solver.
-- Found to hold the figures, not yet merged: in resolve a 10 ns step cap with
+- Found to hold the figures, and taken on 2026-12-24 (below): in resolve a 10 ns step cap with
   trtol 3 (9% to 14% less CPU, g_min_v 0.3 mV higher, noise_flip_pct at ff
   2.9% lower), and in readout convabsstep=10, which lifts XSPICE's 0.1 V limit
   on each Newton step of a bridge input (4% to 7% less CPU, energy within
   0.16 pJ). The readout needs a clock stimulus with fewer breakpoints, or a
   sound start with bypass, to reach its budget.
 
+### Cuts of 2026-12-24
+
+Each figure below is the user CPU of one run of the readout bench at tt with no
+mismatch on the extracted array. The deck came from `signoff sim
+signoff/puf.toml readout --corner tt --samples 0` on the work tree of
+2026-12-24 and was rerun by hand with one change at a time, three to six runs
+at once on this machine. Energy is the row's figure in pJ.
+
+| Change to the deck | CPU s | Time points | Energy | Result |
+|---|---|---|---|---|
+| none: 100 ps clock ramps, trtol 7 | 443 | 4,952 | 123.12 | wake phase 1.6 pJ high |
+| trtol 1 | 603 | 7,891 | 121.29 | reference |
+| reltol 1e-4 | 718 | 9,092 | 121.29 | reference |
+| device bypass | 403 | 4,957 | 123.06 | |
+| clock from a tanh of a sine, no breakpoints | 252 | 1,664 | 129.94 | 129 bits wrong |
+| 1 ns clock ramps, convabsstep 10 | 340 | 3,747 | 124.87 | read phase 2.3 pJ high |
+| 1 ns ramps through two buffers, trtol 3, convabsstep 10 | 488 | 5,004 | 121.47 | slower |
+| 2 ns ramps through two buffers, trtol 3, convabsstep 10 | 557 | 5,228 | 121.82 | slower |
+| 400 ps ramps, convabsstep 10 | 383 | 4,198 | 123.46 | wake phase high |
+| 400 ps ramps, convabsstep 10, bypass | 314 | 4,210 | 123.32 | wake phase high |
+| 400 ps ramps, convabsstep 10, bypass, trtol 3 | 353 | 5,130 | 122.05 | phases off by 0.5 to 0.8 pJ |
+| 400 ps ramps, convabsstep 10, trtol 3 (taken) | 414 | 5,133 | 121.34 | within 0.05 pJ |
+| the taken deck with abstol 1e-11, vntol 1e-5 or both | 446 to 454 | 5,132 | 121.34 | iterations 2% fewer |
+
+- The readout energy came out 1.8 pJ high at trtol 7. Against the trtol 1 run,
+  cycle 5 of the wake phase (100 to 120 ns) drew 4.81 pC against 3.90 pC: the
+  header's wake-up surge rang, and a second surge of 1.25 mA at 117.3 ns has no
+  counterpart in the reference. A charge meter (a current-controlled source
+  into 1 pF) gave the same figure as the bench's integral, so the error is in
+  the solution, not in the measurement. Fix: trtol 3 for the readout. Its
+  figures before this fix, among them the CI energies of 131.25 and 133.88 pJ,
+  carry the same error.
+- The breakpoint-free clock let ngspice cross whole clock edges in single 1 ns
+  steps in the read phase, so the sense amplifiers saw no proper edge. A clock
+  needs its breakpoints.
+- Slow clock ramps reach the macro as slow edges through one buffer (250 to
+  540 ps for a 1 ns ramp), and through two buffers cost more time than they
+  save. The taken 400 ps ramp gives the macro a 110 ps edge.
+- Bypass moves the energy of each phase by up to 1 pJ at tt and the ramp phase
+  by 1 pJ at ss, against a 135 pJ target with a few pJ of margin. It stays off.
+  The false operating point that first turned it off no longer appears at ss.
+- The readout then took 414 s at tt, and about 480 s at ss and ff (`signoff sim`
+  at ss and ff, two runs at once, 0 bits wrong at both). Its time follows the
+  clock: about 15 points for each of the 210 clock edges, because ngspice cuts
+  its step to a tenth at every breakpoint and at most doubles it afterwards,
+  and 4.1 Newton iterations a point at about 19 ms each. It stays over its
+  4-minute budget.
+- The resolve bench with a 10 ns step cap and trtol 3 gave the same figures at
+  ss (noise_flips 0.5777% in both, g_min_v 0.1869 V against 0.1868 V) in 96 s a
+  run against about 120 s. Of its 102 s at ss, the corner and reference
+  transients took 19 and 18 s, the three bisection steps 28 s, the eight
+  `.noise` runs 20 s (the sparse solver, since `.noise` aborts under KLU),
+  parsing 7 s and the control loops 8 s. The drawn-array resolve takes the same
+  step settings, which moved no decision at tt (splits within 0.43 mV).
+- The row read bench spent 140 of its 185 s in the operating point at ss: each
+  of its operating-point iterations takes 0.39 s against 14 ms in the
+  transient, because ngspice clears the matrix row of each of the 528 `.ic`
+  nodes by searching every node. Skipping the plain Newton start (noopiter)
+  saves about 100 of those iterations with the same figures. Not taken:
+  `.nodeset` instead of `.ic` (the cells lost their pattern), `.ic` on Q alone
+  (631 iterations), and a `uic` start (cycle energy 2.62 pJ against 2.27 pJ).
