@@ -187,6 +187,9 @@ drawn array, on 2026-12-23.
 - The flip row of the drawn array first ran at tt, which is its own reference
   condition, so no cell could flip and the row could never fail. Fix: the row
   runs at ss, where `make extracted-corners` found the most flips.
+- The recorded-run reports named their tree as having uncommitted changes even
+  on a clean commit, because the script emptied the report, a tracked file,
+  before it asked git. Fix: the tree is named first.
 
 ## Periphery
 
