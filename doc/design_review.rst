@@ -174,8 +174,10 @@ identifiers are those of the review.
      - CI took 70.6 minutes on a fresh clone on one machine, and the model, the
        extracted benches, the flow and the faults are still to come.
      - High
-     - Open. The whole-run time of each configuration, wall and CPU, is printed
-       by `make signoff`. The readout bench now runs without device bypass, which
-       gave a false operating point at ss, and on the extracted array, and takes
-       about 9.4 CPU minutes a run at tt, over its 4-minute budget.
-     - The times printed by `.ci/run`; the cut itself is not done yet.
+     - Partly fixed. The resolve bench lets its step grow to 10 ns at trtol 3
+       and takes 96 s a run at ss. The readout bench runs at trtol 3 with 400 ps
+       clock ramps and takes 414 s a run at tt, over its 4-minute budget after
+       the attempts recorded in the failure notes. `.ci/run` took 2209 s on a
+       clean clone of 34818cd, six runs at a time.
+     - The wall and CPU time of each configuration printed by `.ci/run`, and the
+       pending row cpu_time for the readout's budget.

@@ -249,8 +249,9 @@ Measured on 2026-12-23 on a copy of the work tree with the extracted array
   eight .noise runs, the rest in parsing and control loops. More than half of
   each transient's points fall before the PCH edge, because the step is capped
   at 5 ns.
-- Tried and not taken, each with its effect on the readout at tt: gear
-  integration (slower, read energy 2.5 pJ lower), reltol 2e-3, chgtol 1e-13 and
+- Tried and not taken (first attempt at the readout's budget), each with its
+  effect on the readout at tt: gear integration (slower, read energy 2.5 pJ
+  lower), reltol 2e-3, chgtol 1e-13 and
   xmu 0.4 (the 64 to 400 ns charge moved 13%, 8% and 3%), minbreak 150 ps
   (half the points, but the clock rang by 0.1 V and 5 bits read wrong with
   xmu 0.45), a uic start (21% faster with bypass, wake energy 0.93 pJ lower).
@@ -263,6 +264,11 @@ Measured on 2026-12-23 on a copy of the work tree with the extracted array
   sound start with bypass, to reach its budget.
 
 ### Cuts of 2026-12-24
+
+The readout's 4-minute budget stays unmet after three attempts: solver options
+on 2026-12-23 (above), then on 2026-12-24 the clock stimulus (breakpoint-free,
+and 400 ps to 2 ns ramps through one or two buffers), and device bypass with
+looser tolerances. The table has the figures of the last two.
 
 Each figure below is the user CPU of one run of the readout bench at tt with no
 mismatch on the extracted array. The deck came from `signoff sim
@@ -291,9 +297,11 @@ at once on this machine. Energy is the row's figure in pJ.
   header's wake-up surge rang, and a second surge of 1.25 mA at 117.3 ns has no
   counterpart in the reference. A charge meter (a current-controlled source
   into 1 pF) gave the same figure as the bench's integral, so the error is in
-  the solution, not in the measurement. Fix: trtol 3 for the readout. Its
-  figures before this fix, among them the CI energies of 131.25 and 133.88 pJ,
-  carry the same error.
+  the solution, not in the measurement. Fix: trtol 3 for the readout. The
+  runs with mismatch moved much less. tt sample 2 of the CI run on 34818cd gave
+  133.87 pJ at trtol 3, and its deck gave 134.06 pJ at trtol 7 and 133.75 pJ
+  at trtol 1, run by hand on 2026-12-24. The CI run on 2f2378b had given
+  133.88 pJ with the old clock at trtol 7.
 - The breakpoint-free clock let ngspice cross whole clock edges in single 1 ns
   steps in the read phase, so the sense amplifiers saw no proper edge. A clock
   needs its breakpoints.
@@ -307,8 +315,10 @@ at once on this machine. Energy is the row's figure in pJ.
   at ss and ff, two runs at once, 0 bits wrong at both). Its time follows the
   clock: about 15 points for each of the 210 clock edges, because ngspice cuts
   its step to a tenth at every breakpoint and at most doubles it afterwards,
-  and 4.1 Newton iterations a point at about 19 ms each. It stays over its
-  4-minute budget.
+  and 4.1 Newton iterations a point at about 19 ms each. Of its 402 s of
+  transient, device evaluation took 267 s, the matrix factor 86 s, the time-step
+  control 16 s, and the rest, the co-simulated sequencer and its bridges among
+  it, about 27 s. It stays over its 4-minute budget.
 - The resolve bench with a 10 ns step cap and trtol 3 gave the same figures at
   ss (noise_flips 0.5777% in both, g_min_v 0.1869 V against 0.1868 V) in 96 s a
   run against about 120 s. Of its 102 s at ss, the corner and reference
