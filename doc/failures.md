@@ -251,17 +251,17 @@ Measured on 2026-12-23 on a copy of the work tree with the extracted array
   at 5 ns.
 - Tried and not taken (first attempt at the readout's budget), each with its
   effect on the readout at tt: gear integration (slower, read energy 2.5 pJ
-  lower), reltol 2e-3, chgtol 1e-13 and
-  xmu 0.4 (the 64 to 400 ns charge moved 13%, 8% and 3%), minbreak 150 ps
-  (half the points, but the clock rang by 0.1 V and 5 bits read wrong with
-  xmu 0.45), a uic start (21% faster with bypass, wake energy 0.93 pJ lower).
-  .noise aborts under KLU, so the noise runs keep the sparse solver.
-- Found to hold the figures, and taken on 2026-12-24 (below): in resolve a 10 ns step cap with
-  trtol 3 (9% to 14% less CPU, g_min_v 0.3 mV higher, noise_flip_pct at ff
-  2.9% lower), and in readout convabsstep=10, which lifts XSPICE's 0.1 V limit
-  on each Newton step of a bridge input (4% to 7% less CPU, energy within
-  0.16 pJ). The readout needs a clock stimulus with fewer breakpoints, or a
-  sound start with bypass, to reach its budget.
+  lower), reltol 2e-3, chgtol 1e-13 and xmu 0.4 (the 64 to 400 ns charge moved
+  13%, 8% and 3%), minbreak 150 ps (half the points, but the clock rang by 0.1
+  V and 5 bits read wrong with xmu 0.45), a uic start (21% faster with bypass,
+  wake energy 0.93 pJ lower). .noise aborts under KLU, so the noise runs keep
+  the sparse solver.
+- Found to hold the figures, and taken on 2026-12-24 (below): in resolve a 10
+  ns step cap with trtol 3 (9% to 14% less CPU, g_min_v 0.3 mV higher,
+  noise_flip_pct at ff 2.9% lower), and in readout convabsstep=10, which lifts
+  XSPICE's 0.1 V limit on each Newton step of a bridge input (4% to 7% less
+  CPU, energy within 0.16 pJ). A clock stimulus with fewer breakpoints and
+  bypass from a sound start were the routes left, and were tried next.
 
 ### Cuts of 2026-12-24
 
