@@ -12,7 +12,7 @@ MEMORY_JOBS := $(shell awk '/MemAvailable/ {jobs = int($$2 / 1048576 / 3) - 1; p
 CORES := $(shell nproc)
 SIGNOFF_JOBS ?= $(shell echo $$(( $(MEMORY_JOBS) < $(CORES) ? $(MEMORY_JOBS) : $(CORES) )))
 
-.PHONY: all setup check rtl layout pictures test logic pytest signoff pending crossings extracted-corners noise-check clean
+.PHONY: all setup check rtl layout pictures test logic pytest signoff pending crossings extracted-corners noise-check enroll model-params model-check model-enrollments clean
 
 all: rtl
 
@@ -20,10 +20,10 @@ all: rtl
 setup:
 	python3 -m pip install --quiet --no-cache-dir pytest
 
-check: rtl layout test signoff pending
+check: setup rtl layout test signoff pending
 
 # RTL
-rtl: $(SIM)/puf_seq_cosim.vvp $(SIM)/puf_seq_tb.vvp
+rtl: $(SIM)/puf_seq_cosim.vvp $(SIM)/puf_seq_tb.vvp $(SIM)/puf_model_tb.vvp
 
 $(SIM)/puf_seq_cosim.vvp: rtl/puf_pkg.sv rtl/puf_seq.sv tb/puf_seq_cosim.sv
 	mkdir -p $(SIM)
@@ -32,6 +32,40 @@ $(SIM)/puf_seq_cosim.vvp: rtl/puf_pkg.sv rtl/puf_seq.sv tb/puf_seq_cosim.sv
 $(SIM)/puf_seq_tb.vvp: rtl/puf_pkg.sv rtl/puf_seq.sv tb/puf_seq_tb.sv
 	mkdir -p $(SIM)
 	iverilog -g2012 -o $@ $^
+
+# MODEL
+# The macro model under the sequencer. PARAMS names its parameter file and SEED
+# its noise seed; with SPICE=1 the readout bench enrolls mismatch seed SEED on
+# transistors at CORNER.
+PARAMS ?= model/params_tt_seed1.txt
+SEED ?= 1
+
+$(SIM)/puf_model_tb.vvp: rtl/puf_pkg.sv rtl/puf_seq.sv rtl/puf_model.sv tb/puf_model_tb.sv
+	mkdir -p $(SIM)
+	iverilog -g2012 -o $@ $^
+
+CORNER ?= tt
+
+enroll: $(SIM)/puf_model_tb.vvp
+ifeq ($(SPICE),1)
+	$(MAKE) rtl layout
+	python3 scripts/enroll.py --spice --corner $(CORNER) --seed $(SEED) --jobs $(SIGNOFF_JOBS)
+else
+	python3 scripts/enroll.py --bench $< --params $(PARAMS) --seed $(SEED)
+endif
+
+# The committed default parameter file comes from the model bench's tt sample 1.
+model-params: rtl layout
+	signoff sim signoff/puf.toml model --corner tt --samples 2 -j 2 --out build/model_params
+	{ echo "# Copied by make model-params from the model bench's run at tt, sample 1."; \
+	  cat build/model_params/spec/model/tt_sample_1/model_params.txt; } > model/params_tt_seed1.txt
+
+model-check: rtl layout
+	scripts/run_model_check.sh $(RUNS)
+
+model-enrollments: $(SIM)/puf_model_tb.vvp
+	python3 -m pip install --quiet matplotlib
+	python3 scripts/model_enrollments.py --bench $< --params $(PARAMS) --seed $(SEED)
 
 # LAYOUT
 # The drawn array and its pictures; GDS and extraction stay under build/.
@@ -60,11 +94,12 @@ signoff: rtl layout
 		echo "== signoff run -j $(SIGNOFF_JOBS) signoff/$$name.toml"; \
 		TIMEFORMAT="== $$name: wall %0R s, run times %0U s user and %0S s system"; \
 		time signoff run -j $(SIGNOFF_JOBS) signoff/$$name.toml || exit 1; \
+		python3 scripts/cpu_table.py build/signoff/$$name || exit 1; \
 	done
 
 # RECORDED RUNS
 # Longer than CI allows; each writes its results under doc/.
-crossings: rtl
+crossings: rtl layout
 	scripts/run_crossings.sh
 
 extracted-corners: layout

@@ -133,6 +133,7 @@ echo "read_pj = $&read_pj"
 * sampled at the falling edge 1.5 cycles earlier. The cells are probed as they
 * stand when rd_en rises, so a read that flips a cell counts as an error.
 meas tran t_done when v(done)=$&vhalf rise=1
+echo "# row col read cell" > words.txt
 let bit_errors = 0
 let reads = 0
 let rows_seen = vector(16) * 0
@@ -162,6 +163,7 @@ while edge le edges
       if expected ne read_bit
         let bit_errors = bit_errors + 1
       end
+      echo "$&row $c $&read_bit $&expected" >> words.txt
     end
     let reads = reads + 1
   end

@@ -34,12 +34,12 @@ if abs(time[pre] - t_pre_end) gt 1e-12
   echo "Error: no time point at the end of precharge"
 end
 let last = length(time) - 1
-echo "# row col split_pre split_op final" > cells_corner.txt
+echo "# row col split_pre final" > cells_corner.txt
 foreach r 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   foreach c 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
     let a = v(xarr.xr{$r}_xc{$c}_q)[pre] - v(xarr.xr{$r}_xc{$c}_qb)[pre]
     let f = v(xarr.xr{$r}_xc{$c}_q)[last] - v(xarr.xr{$r}_xc{$c}_qb)[last]
-    echo "$r $c $&a $&a $&f" >> cells_corner.txt
+    echo "$r $c $&a $&f" >> cells_corner.txt
   end
 end
 
@@ -58,12 +58,12 @@ else
     echo "Error: no time point at the end of precharge"
   end
   let last = length(time) - 1
-  echo "# row col split_pre split_op final" > cells_ref.txt
+  echo "# row col split_pre final" > cells_ref.txt
   foreach r 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
     foreach c 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
       let a = v(xarr.xr{$r}_xc{$c}_q)[pre] - v(xarr.xr{$r}_xc{$c}_qb)[pre]
       let f = v(xarr.xr{$r}_xc{$c}_q)[last] - v(xarr.xr{$r}_xc{$c}_qb)[last]
-      echo "$r $c $&a $&a $&f" >> cells_ref.txt
+      echo "$r $c $&a $&f" >> cells_ref.txt
     end
   end
 end

@@ -4,8 +4,11 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from puf.resolve import format_figures, resolve_figures  # noqa: E402
+from puf.resolve import format_figures, resolve_results  # noqa: E402
+from puf.resolve_files import write_cell_figures  # noqa: E402
 from puf.response import response_figures  # noqa: E402
+
+CELL_FIGURES = "cell_figures.txt"
 
 
 def main(arguments):
@@ -18,8 +21,13 @@ def main(arguments):
         print("resolve_post: SIGNOFF_DIR is not set", file=sys.stderr)
         return 2
     try:
-        figures = response_figures(folder) if arguments else resolve_figures(folder)
-    except ValueError as error:
+        if arguments:
+            figures = response_figures(folder)
+        else:
+            (Path(folder) / CELL_FIGURES).unlink(missing_ok=True)
+            figures, cells = resolve_results(folder)
+            write_cell_figures(Path(folder) / CELL_FIGURES, cells)
+    except (OSError, ValueError) as error:
         print(f"resolve_post: {error}", file=sys.stderr)
         return 1
     print(format_figures(figures))

@@ -48,6 +48,11 @@ cload15 word15 0 20f
 xwp xm.pch xm.ftg xm.vddc xm.vddp xm.xpre.pg xm.xpre.clr xm.xdec.rd xm.xdec.eqb 0 puf_periphery_wires
 xws xm.sae 0 puf_sense_wires
 
+* GMIN
+* ngspice's default GMIN of 1 pS carries about 2 pA across each pn junction at
+* 1.95 V, some 5 nA over the array's 2592 n-well junctions, so it is lowered to
+* 1 fS. abstol goes down with it so that junction currents of a few fA resolve.
+.options gmin=1e-15 abstol=1e-15
 .tran 10n 5u
 
 .control

@@ -181,3 +181,40 @@ identifiers are those of the review.
        clean clone of 34818cd, six runs at a time.
      - The wall and CPU time of each configuration printed by `.ci/run`, and the
        pending row cpu_time for the readout's budget.
+   * - DR-17
+     - A model built on each cell's split and sigma shows almost no noise flips:
+       the pair regenerates during precharge, so the split is already a latched
+       level, tens to hundreds of mV against a noise sigma under 1 mV.
+     - High
+     - The resolve post writes one line a cell to cell_figures.txt (response,
+       the balancing current's bracket, the noise sigma referred to the same
+       injection, the flip probability), and the model draws its noise against
+       the balancing current, uniform in its bracket, by the same law.
+     - The model bench prints model_noise_flip_pct beside the transistor
+       estimate of the same corner and seed, and `make model-enrollments`
+       sets 1000 enrollments against the Poisson-binomial law of the cells'
+       probabilities (doc/model_enrollments.md).
+   * - DR-18
+     - The standby figure of 6.84 nA at ff, 1.95 V, 85 C was mostly ngspice's
+       default GMIN, about 2 pA across each of the array's 2592 n-well
+       junctions.
+     - High
+     - The standby bench lowers gmin and abstol to 1e-15 as the array's leakage
+       bench does. The same run gives 2.06 nA, and the same deck gave 2.06 nA at
+       abstol 1e-16 and 2.06 nA at gmin 1e-17 (5 pA less).
+     - The standby row (ff), and the standby bench in the recorded crossings
+       (`make crossings`), 1.72 to 2.00 nA.
+   * - DR-19
+     - With the model row, the logic, the flow and four faults, the whole
+       `.ci/run` would come to about 44 to 52 minutes, close to CI's 120 on a
+       machine twice as slow.
+     - High
+     - The model's transistor enrollment runs precharge and ramp with the clock
+       held, and its transient is also the corner transient of the model's
+       per-cell resolve, so the bench runs one large netlist. `.ci/run` prints
+       a CPU table of each configuration, bench by bench, with the measured
+       time beside runs times the budget in signoff/cpu_budget.tsv. The model
+       bench misses its 3-minute budget (about 265 s a run at ss); the pending
+       row cpu_time says so.
+     - The CPU tables and the total that `.ci/run` prints, under 50 minutes on
+       8 cores on a clean clone.

@@ -8,6 +8,7 @@ from pathlib import Path
 import numpy as np
 
 from puf.metrics import bracket_flip_probability
+from puf.poisson_binomial import distribution
 from puf.resolve import noise_estimate, noise_sample, read_runs
 from puf.resolve_files import COLUMNS, ROWS, read_bisection, read_cells, read_noise, read_timing
 from puf.runs import RunError, existing, run_responses
@@ -97,12 +98,12 @@ end
 tran 5n $&t_stop uic
 let pre = floor(length(time) * (1 - mean(time ge (t_pre_end - 1e-13))) + 0.5)
 let last = length(time) - 1
-echo "# row col split_pre split_op final" > COUNT_FILE
+echo "# row col split_pre final" > COUNT_FILE
 foreach r 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   foreach c 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
     let a = v(xr{$r}.xc{$c}.q)[pre] - v(xr{$r}.xc{$c}.qb)[pre]
     let f = v(xr{$r}.xc{$c}.q)[last] - v(xr{$r}.xc{$c}.qb)[last]
-    echo "$r $c $&a $&a $&f" >> COUNT_FILE
+    echo "$r $c $&a $&f" >> COUNT_FILE
   end
 end
 .endc
@@ -164,13 +165,7 @@ def _whole(count, limit):
 
 def poisson_binomial(probabilities):
     """Distribution of the number of flips of independent cells with these flip probabilities."""
-    probabilities = _probabilities(probabilities)
-    distribution = np.zeros(probabilities.size + 1)
-    distribution[0] = 1.0
-    for size, probability in enumerate(probabilities, start=1):
-        distribution[1:size + 1] = distribution[1:size + 1] * (1 - probability) + distribution[:size] * probability
-        distribution[0] *= 1 - probability
-    return distribution
+    return distribution(_probabilities(probabilities))
 
 
 def count_test(count, probabilities):

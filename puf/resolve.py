@@ -4,8 +4,8 @@ from pathlib import Path
 import numpy as np
 
 from puf import metrics
-from puf.resolve_files import (COLUMNS, ResolveFileError, read_bisection, read_cells, read_loop, read_noise,
-                               read_waves)
+from puf.resolve_files import (COLUMNS, SCHEMATIC_NODE, CellFigures, ResolveFileError, check_cell_figures,
+                               read_bisection, read_cells, read_loop, read_noise, read_waves)
 
 SEPARATION = 0.04    # V between the two transients, where a cell's linear response ends
 HOLD = 0.1           # largest ratio of a sampled cell's own port conductance to the probe's
@@ -81,10 +81,11 @@ def cell_sigmas(runs, brackets, sample):
     return sigmas
 
 
-def read_runs(folder, brackets):
+def read_runs(folder, brackets, node=SCHEMATIC_NODE):
     """Waves of the corner transient and of every bisection step."""
     steps = brackets.levels.shape[0]
-    return [read_waves(folder, "wave_base")] + [read_waves(folder, f"wave_step{step}") for step in range(1, steps + 1)]
+    return [read_waves(folder, "wave_base", node)] + [read_waves(folder, f"wave_step{step}", node)
+                                                      for step in range(1, steps + 1)]
 
 
 def noise_estimate(corner, brackets, sample, runs):
@@ -96,33 +97,61 @@ def noise_estimate(corner, brackets, sample, runs):
         raise ResolveFileError(
             f"the bisection and the corner transient disagree on the decision of cell ({row}, {column})")
     sigmas = cell_sigmas(runs, brackets, sample)
-    probabilities = np.array([metrics.bracket_flip_probability(low, high, sigma)
-                              for low, high, sigma in zip(brackets.low, brackets.high, sigmas)])
-    return probabilities, sigmas
+    return flip_probabilities(brackets.low, brackets.high, sigmas), sigmas
 
 
-def resolve_figures(folder):
-    """Figures of one resolve run from the files that its deck wrote in folder."""
+def flip_probabilities(low, high, sigmas):
+    return np.array([metrics.bracket_flip_probability(a, b, sigma) for a, b, sigma in zip(low, high, sigmas)])
+
+
+def cell_table(response, low, high, sigma):
+    """CellFigures from each cell's response, balancing-current bracket and noise sigma."""
+    return check_cell_figures(CellFigures(response=response, low=low, high=high, sigma=sigma,
+                                          flip_probability=flip_probabilities(low, high, sigma)))
+
+
+def cell_results(folder, node=SCHEMATIC_NODE):
+    """Corner cells, brackets and the figures of every cell, from the corner transient, the
+    bisection and the noise runs that a resolve deck wrote in folder."""
     folder = Path(folder)
     corner = read_cells(folder / "cells_corner.txt")
-    reference = read_cells(folder / "cells_ref.txt")
     brackets = read_bisection(folder / "bisect.txt")
     sample = read_noise(folder / "noise.txt")
-    runs = read_runs(folder, brackets)
+    runs = read_runs(folder, brackets, node)
+    _, sigmas = noise_estimate(corner, brackets, sample, runs)
+    return corner, brackets, cell_table(corner.bits, brackets.low, brackets.high, sigmas)
+
+
+def noise_figures(brackets, cells):
+    bound = np.isinf(brackets.high)
+    return {
+        "noise_flip_pct": cells.noise_flip_pct,
+        "noise_sigma_pa": 1e12 * float(np.median(cells.sigma)),
+        "noise_sigma_max_pa": 1e12 * float(np.max(cells.sigma)),
+        "noise_bound_pct": 100 * float(np.sum(cells.flip_probability[bound])) / bound.size,
+    }
+
+
+def resolve_results(folder):
+    """Figures of one resolve run, and the figures of every cell, from the files that its deck wrote in folder."""
+    folder = Path(folder)
+    corner, brackets, cells = cell_results(folder)
+    reference = read_cells(folder / "cells_ref.txt")
     loop = read_loop(folder / "loop.txt")
-    probabilities, sigmas = noise_estimate(corner, brackets, sample, runs)
+    noise = noise_figures(brackets, cells)
     late = np.sign(corner.split_pre) != np.sign(corner.final)
 
-    return {
+    figures = {
         "flip_pct": 100 * metrics.fhd(corner.bits, reference.bits),
         "ones_pct": 100 * metrics.ones_fraction(corner.bits),
-        "noise_flip_pct": 100 * float(np.mean(probabilities)),
+        "noise_flip_pct": noise["noise_flip_pct"],
         "loop_gain": metrics.loop_gain(**loop),
-        "noise_sigma_pa": 1e12 * float(np.median(sigmas)),
-        "noise_sigma_max_pa": 1e12 * float(np.max(sigmas)),
-        "noise_bound_pct": 100 * float(np.sum(probabilities[np.isinf(brackets.high)])) / probabilities.size,
+        "noise_sigma_pa": noise["noise_sigma_pa"],
+        "noise_sigma_max_pa": noise["noise_sigma_max_pa"],
+        "noise_bound_pct": noise["noise_bound_pct"],
         "late_decisions": int(np.count_nonzero(late)),
     }
+    return figures, cells
 
 
 def format_figures(figures):

@@ -18,7 +18,6 @@ class ResolveFileError(ValueError):
 class CellTable:
     """Splits of every cell in row-major order (index row * 16 + column), in V."""
     split_pre: np.ndarray
-    split_op: np.ndarray
     final: np.ndarray
 
     @property
@@ -79,24 +78,122 @@ def _single_line(path, count):
 
 # FILES
 
-def read_cells(path):
-    """cells_corner.txt or cells_ref.txt: 'row col split_pre split_op final' for each cell."""
+def _cell_lines(path, count):
+    """(line number, row-major index, fields) of a file with one line a cell, each checked for
+    its field count and its row and column."""
     path, lines = _data_lines(path)
     if len(lines) != CELLS:
         raise ResolveFileError(f"{path}: expected {CELLS} data lines, found {len(lines)}")
-    table = np.full((CELLS, 3), np.nan)
     seen = {}
+    placed = []
     for number, fields in lines:
-        if len(fields) != 5:
-            raise ResolveFileError(f"{path}:{number}: expected 5 fields, found {len(fields)}")
+        if len(fields) != count:
+            raise ResolveFileError(f"{path}:{number}: expected {count} fields, found {len(fields)}")
         row = _index(fields[0], ROWS, "row", path, number)
         column = _index(fields[1], COLUMNS, "column", path, number)
         if (row, column) in seen:
             raise ResolveFileError(
                 f"{path}:{number}: cell ({row}, {column}) repeats line {seen[row, column]}")
         seen[row, column] = number
-        table[row * COLUMNS + column] = [_number(field, path, number) for field in fields[2:]]
-    return CellTable(split_pre=table[:, 0], split_op=table[:, 1], final=table[:, 2])
+        placed.append((number, row * COLUMNS + column, fields))
+    return path, placed
+
+
+def read_cells(path):
+    """cells_corner.txt or cells_ref.txt: 'row col split_pre final' for each cell."""
+    path, placed = _cell_lines(path, 4)
+    table = np.full((CELLS, 2), np.nan)
+    for number, index, fields in placed:
+        table[index] = [_number(field, path, number) for field in fields[2:]]
+    return CellTable(split_pre=table[:, 0], final=table[:, 1])
+
+
+# CELL FIGURES
+
+CELL_FIGURE_COLUMNS = ("row", "col", "response", "low_a", "high_a", "sigma_a", "flip_probability")
+
+
+@dataclass(frozen=True)
+class CellFigures:
+    """What decides each cell, in row-major order.
+
+    response is 1 where V(Q) > V(QB) at the end of the run. low and high bracket the
+    balancing current in A (high is inf where no bisection step reversed the cell), sigma
+    is the noise referred to the same injection in A, and flip_probability is the cell's
+    probability of reading the other way under that noise.
+    """
+    response: np.ndarray
+    low: np.ndarray
+    high: np.ndarray
+    sigma: np.ndarray
+    flip_probability: np.ndarray
+
+    @property
+    def noise_flip_pct(self):
+        return 100 * float(np.mean(self.flip_probability))
+
+
+def check_cell_figures(figures):
+    """The same figures as float arrays of one value a cell; ResolveFileError where one is out of range."""
+    arrays = {}
+    for name in ("response", "low", "high", "sigma", "flip_probability"):
+        values = np.asarray(getattr(figures, name), dtype=float)
+        if values.shape != (CELLS,):
+            raise ResolveFileError(f"{name} has shape {values.shape}, expected ({CELLS},)")
+        arrays[name] = values
+    problems = {
+        "response": ~np.isin(arrays["response"], (0.0, 1.0)),
+        "low": ~np.isfinite(arrays["low"]) | (arrays["low"] < 0),
+        "high": np.isnan(arrays["high"]) | (arrays["high"] <= arrays["low"]),
+        "sigma": ~np.isfinite(arrays["sigma"]) | (arrays["sigma"] <= 0),
+        "flip_probability": ~np.isfinite(arrays["flip_probability"]) | (arrays["flip_probability"] < 0)
+        | (arrays["flip_probability"] > 1),
+    }
+    for name, bad in problems.items():
+        if bad.any():
+            index = int(np.argmax(bad))
+            row, column = divmod(index, COLUMNS)
+            raise ResolveFileError(f"cell ({row}, {column}) has {name} {float(arrays[name][index])!r}")
+    return CellFigures(**arrays)
+
+
+def write_cell_figures(path, figures):
+    """Write cell_figures.txt, one line a cell in row-major order.
+
+    Every number is written in full, so the file gives back the figures exactly.
+    """
+    figures = check_cell_figures(figures)
+    lines = ["# " + " ".join(CELL_FIGURE_COLUMNS)]
+    for index in range(CELLS):
+        row, column = divmod(index, COLUMNS)
+        numbers = (figures.low[index], figures.high[index], figures.sigma[index], figures.flip_probability[index])
+        values = " ".join(repr(float(value)) for value in numbers)
+        lines.append(f"{row} {column} {int(figures.response[index])} {values}")
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
+def read_cell_figures(path):
+    """cell_figures.txt: 'row col response low_a high_a sigma_a flip_probability' for each cell."""
+    path, placed = _cell_lines(path, len(CELL_FIGURE_COLUMNS))
+    table = np.full((CELLS, 5), np.nan)
+    for number, index, fields in placed:
+        response = _number(fields[2], path, number)
+        low = _number(fields[3], path, number)
+        high = math.inf if fields[4].lower() in ("inf", "+inf") else _number(fields[4], path, number)
+        sigma = _number(fields[5], path, number)
+        probability = _number(fields[6], path, number)
+        if response not in (0.0, 1.0):
+            raise ResolveFileError(f"{path}:{number}: response must be 0 or 1, found '{fields[2]}'")
+        if not 0 <= low < high:
+            raise ResolveFileError(f"{path}:{number}: the bracket must satisfy 0 <= low_a < high_a, "
+                                   f"found [{fields[3]}, {fields[4]}]")
+        if sigma <= 0:
+            raise ResolveFileError(f"{path}:{number}: sigma_a must be positive, found '{fields[5]}'")
+        if not 0 <= probability <= 1:
+            raise ResolveFileError(f"{path}:{number}: flip_probability must lie in [0, 1], found '{fields[6]}'")
+        table[index] = [response, low, high, sigma, probability]
+    return CellFigures(response=table[:, 0], low=table[:, 1], high=table[:, 2], sigma=table[:, 3],
+                       flip_probability=table[:, 4])
 
 
 @dataclass(frozen=True)
@@ -245,16 +342,22 @@ class Waves:
     split: np.ndarray
 
 
-def read_waves(folder, prefix):
-    """PREFIX_ROW.txt for rows 0 to 15: a header 'time v(xrROW.xc0.q) v(xrROW.xc0.qb) ...', then a line a time point."""
+SCHEMATIC_NODE = "xr{row}.xc{column}.{side}"    # a cell node of the schematic rows
+DRAWN_NODE = "xarr.xr{row}_xc{column}_{side}"   # the same node in the extracted array
+
+
+def read_waves(folder, prefix, node=SCHEMATIC_NODE):
+    """PREFIX_ROW.txt for rows 0 to 15: a header 'time v(Q of column 0) v(QB of column 0) ...', then a line a
+    time point. node names a cell node from row, column and side (q or qb)."""
     folder = Path(folder)
     time = None
     rows = []
     for row in range(ROWS):
         path, lines = _data_lines(folder / f"{prefix}_{row}.txt")
-        names = ["time"] + [f"v(xr{row}.xc{column}.{node})" for column in range(COLUMNS) for node in ("q", "qb")]
+        names = ["time"] + [f"v({node.format(row=row, column=column, side=side)})"
+                            for column in range(COLUMNS) for side in ("q", "qb")]
         if not lines or lines[0][1] != names:
-            raise ResolveFileError(f"{path}: expected the header 'time v(xr{row}.xc0.q) v(xr{row}.xc0.qb) ...'")
+            raise ResolveFileError(f"{path}: expected the header '{' '.join(names[:3])} ...'")
         if len(lines) < 4:
             raise ResolveFileError(f"{path}: expected at least 3 time points, found {len(lines) - 1}")
         table = []

@@ -44,8 +44,8 @@ def test_inverted_corner_gives_the_complement(tmp_path):
         if line.startswith("#"):
             lines.append(line)
             continue
-        row, column, pre, op, final = line.split()
-        lines.append(f"{row} {column} {-float(pre)} {-float(op)} {-float(final)}")
+        row, column, pre, final = line.split()
+        lines.append(f"{row} {column} {-float(pre)} {-float(final)}")
     (tmp_path / "cells_corner.txt").write_text("\n".join(lines) + "\n")
     (tmp_path / "cells_ref.txt").write_text((tmp_path / "cells_corner.txt").read_text())
     values = figures(run_post(tmp_path).stdout)

@@ -15,7 +15,7 @@ GOOD = Path(__file__).parent / "cases" / "resolve_good"
 
 def cell_text(cells=None, extra=()):
     cells = cells if cells is not None else [(row, column) for row in range(16) for column in range(16)]
-    lines = [f"{row} {column} 1e-3 2e-3 1.7" for row, column in cells]
+    lines = [f"{row} {column} 1e-3 1.7" for row, column in cells]
     return "\n".join(lines + list(extra)) + "\n"
 
 
@@ -30,7 +30,7 @@ def write(tmp_path, text, name="cells.txt"):
 def test_cells_are_placed_by_row_and_column():
     table = read_cells(GOOD / "cells_corner.txt")
     assert table.split_pre[2 * 16 + 5] == pytest.approx(0.17 * 1.037)
-    assert table.split_op[5 * 16 + 2] == pytest.approx(0.17 * 1.082)
+    assert table.split_pre[5 * 16 + 2] == pytest.approx(0.17 * 1.082)
     assert table.split_pre[8 * 16 + 2] == pytest.approx(0.17 * 1.130)
     assert table.split_pre[7] == pytest.approx(-0.17 * 1.007)
     assert table.final[8 * 16 + 2] == pytest.approx(1.7)
@@ -54,7 +54,7 @@ def test_loop():
 
 def test_comments_blank_lines_and_integral_floats_are_read(tmp_path):
     cells = [(row, column) for row in range(16) for column in range(16)]
-    text = "# header\n\n" + cell_text(cells[1:]) + "  # note\n0.00000E+00 0 -1e-3 -2e-3 -1.7\n"
+    text = "# header\n\n" + cell_text(cells[1:]) + "  # note\n0.00000E+00 0 -1e-3 -1.7\n"
     table = read_cells(write(tmp_path, text))
     assert table.final[0] == pytest.approx(-1.7)
     assert table.bits.sum() == 255
@@ -72,7 +72,7 @@ def test_too_few_and_too_many_lines(tmp_path):
     with pytest.raises(ResolveFileError, match="found 255"):
         read_cells(write(tmp_path, cell_text(cells[:-1])))
     with pytest.raises(ResolveFileError, match="found 257"):
-        read_cells(write(tmp_path, cell_text(cells, ["0 0 1e-3 2e-3 1.7"])))
+        read_cells(write(tmp_path, cell_text(cells, ["0 0 1e-3 1.7"])))
     with pytest.raises(ResolveFileError, match="found 0"):
         read_cells(write(tmp_path, ""))
 
@@ -85,15 +85,15 @@ def test_duplicate_cell_in_place_of_a_missing_one(tmp_path):
 
 
 @pytest.mark.parametrize("line, message", [
-    ("16 0 1e-3 2e-3 1.7", "row '16'"),
-    ("0 -1 1e-3 2e-3 1.7", "column '-1'"),
-    ("1.5 0 1e-3 2e-3 1.7", "row '1.5'"),
-    ("0 0 1e-3 abc 1.7", "'abc' is not a number"),
-    ("0 0 1e-3 2e-3 nan", "'nan' is not a finite number"),
-    ("0 0 NaN 2e-3 1.7", "'NaN' is not a finite number"),
-    ("0 0 1e-3 2e-3 inf", "not a finite number"),
-    ("0 0 1e-3 2e-3", "expected 5 fields, found 4"),
-    ("0 0 1e-3 2e-3 1.7 0", "expected 5 fields, found 6"),
+    ("16 0 1e-3 1.7", "row '16'"),
+    ("0 -1 1e-3 1.7", "column '-1'"),
+    ("1.5 0 1e-3 1.7", "row '1.5'"),
+    ("0 0 abc 1.7", "'abc' is not a number"),
+    ("0 0 1e-3 nan", "'nan' is not a finite number"),
+    ("0 0 NaN 1.7", "'NaN' is not a finite number"),
+    ("0 0 1e-3 inf", "not a finite number"),
+    ("0 0 1e-3", "expected 4 fields, found 3"),
+    ("0 0 1e-3 2e-3 1.7", "expected 4 fields, found 5"),
 ])
 def test_garbled_cell_line(tmp_path, line, message):
     cells = [(row, column) for row in range(16) for column in range(16)]

@@ -31,13 +31,19 @@ def figures(stdout):
     return values
 
 
+def good_copy(folder):
+    """The known run in folder, since the full post writes its cell file next to the run's files."""
+    shutil.copytree(GOOD, folder, dirs_exist_ok=True)
+    return folder
+
+
 def bracket_average(low, high, sigma, points=20001):
     grid = np.linspace(low, high, points) / sigma
     return float(np.mean([0.5 * math.erfc(x / math.sqrt(2)) for x in grid]))
 
 
-def test_figures_of_the_known_run():
-    result = run_post(GOOD)
+def test_figures_of_the_known_run(tmp_path):
+    result = run_post(good_copy(tmp_path))
     assert result.returncode == 0, result.stderr
     values = figures(result.stdout)
     assert list(values) == ["flip_pct", "ones_pct", "noise_flip_pct", "loop_gain", "noise_sigma_pa",
@@ -68,13 +74,13 @@ def test_figures_of_the_known_run():
 
 
 def test_the_largest_sigma_in_either_order(tmp_path):
-    shutil.copytree(GOOD, tmp_path, dirs_exist_ok=True)
-    lines = (tmp_path / "noise.txt").read_text().splitlines()
+    forward = figures(run_post(good_copy(tmp_path / "forward")).stdout)
+    folder = good_copy(tmp_path / "backward")
+    lines = (folder / "noise.txt").read_text().splitlines()
     cells = [line for line in lines if line.startswith("cell")]
     others = [line for line in lines if not line.startswith("cell")]
-    (tmp_path / "noise.txt").write_text("\n".join(others + cells[::-1]) + "\n")
-    forward = figures(run_post(GOOD).stdout)
-    backward = figures(run_post(tmp_path).stdout)
+    (folder / "noise.txt").write_text("\n".join(others + cells[::-1]) + "\n")
+    backward = figures(run_post(folder).stdout)
     assert backward["noise_sigma_max_pa"] == pytest.approx(forward["noise_sigma_max_pa"], rel=1e-6, abs=0)
     assert backward["noise_flip_pct"] == pytest.approx(forward["noise_flip_pct"], rel=1e-6, abs=0)
 
@@ -92,12 +98,12 @@ def with_probe(folder, probe_ohms):
 
 
 def test_figures_do_not_follow_a_stiff_probe(tmp_path):
-    shutil.copytree(GOOD, tmp_path, dirs_exist_ok=True)
-    with_probe(tmp_path, 1e4)
-    result = run_post(tmp_path)
+    folder = good_copy(tmp_path / "stiff")
+    with_probe(folder, 1e4)
+    result = run_post(folder)
     assert result.returncode == 0, result.stderr
     stiff = figures(result.stdout)
-    known = figures(run_post(GOOD).stdout)
+    known = figures(run_post(good_copy(tmp_path / "known")).stdout)
     for name in ("noise_flip_pct", "noise_sigma_pa", "noise_sigma_max_pa"):
         assert stiff[name] == pytest.approx(known[name], rel=1e-6, abs=0)
 

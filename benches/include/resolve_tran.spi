@@ -1,5 +1,4 @@
 * Control section of the uniqueness runs: one precharge and ramp at the corner.
-* No operating point is solved here, so the split_op column repeats split_pre.
 .control
 set noaskquit
 * Inside an included control section ngspice drops a bare $ after a space, so the
@@ -13,7 +12,6 @@ foreach r 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
 end
 stop when time = {$pre_end}
 tran 5n {$stop_time}
-set run_plot = $curplot
 let last = length(time) - 1
 let split_pre = vector(256) * 0
 let i = 0
@@ -25,13 +23,13 @@ foreach r 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
 end
 resume
 let last = length(time) - 1
-echo "# row col split_pre split_op final" > cells_corner.txt
+echo "# row col split_pre final" > cells_corner.txt
 let i = 0
 foreach r 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   foreach c 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
     let a = split_pre[i]
     let f = v(xr{$r}.xc{$c}.q)[last] - v(xr{$r}.xc{$c}.qb)[last]
-    echo "$r $c $&a $&a $&f" >> cells_corner.txt
+    echo "$r $c $&a $&f" >> cells_corner.txt
     let i = i + 1
   end
 end

@@ -5,7 +5,7 @@ tran 1n 2n
 let seed = {$rndseed}
 let switch = v(mismatch)[length(time)-1]
 let mid = v(mid)[length(time)-1]
-echo "# row col split_pre split_op final" > cells_corner.txt
+echo "# row col split_pre final" > cells_corner.txt
 let index = 0
 repeat 256
   let row = floor(index / 16)
@@ -15,7 +15,7 @@ repeat 256
   let split = v(q_{$row}_{$column})[length(time)-1] - mid
   let flip = switch * ((index - 8 * floor(index / 8)) eq (seed - 8 * floor(seed / 8)))
   let final = split * (1 - 2 * flip)
-  echo "$row $column $&split $&split $&final" >> cells_corner.txt
+  echo "$row $column $&split $&final" >> cells_corner.txt
   let index = index + 1
 end
 .endc

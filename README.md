@@ -99,29 +99,40 @@ of 40 seeds) agrees with it, with 81 flips against 79.0 expected and 33 against
 On a fresh machine, from the project's root:
 
 ```
-make setup
+make enroll
 make check
 ```
 
-`make setup` installs what the tests need beyond the machine's image (pytest).
-`make check` builds the sequencer, runs the logic bench, the lint and the Python
-tests, runs `signoff run` on every configuration in signoff/, and prints
-signoff/pending. `.ci/run` runs the same two commands.
+`make enroll` enrolls one die on the model, from the committed parameter file
+model/params_tt_seed1.txt (tt, mismatch seed 1, made by the model bench), and
+prints its sixteen words in hexadecimal, the bits that noise flipped against the
+file's responses, and the energy. It takes a few seconds. `make enroll SEED=N`
+draws another noise seed, and `make enroll SPICE=1 CORNER=ss SEED=3` enrolls
+mismatch seed 3 on transistors with the readout bench instead (several CPU
+minutes a sample; signoff runs at least two samples, so SEED samples run and the
+last is printed).
+
+`make check` installs pytest, builds the sequencer, the model bench and the drawn
+array, runs the logic bench, the lint and the Python tests, runs `signoff run` on
+every configuration in signoff/ with a CPU table for each, and prints
+signoff/pending. `.ci/run` runs `make setup` and `make check`.
 
 The project needs these tools on the PATH: ngspice 45 (with XSPICE and the
-ivlng co-simulation library), Icarus Verilog 13, Verilator, Python 3 with NumPy,
-and `signoff`, the project's sign-off tool, with the SKY130 kit in `$PDK_ROOT`.
-Only a run of `signoff` whose last line is `SIGNOFF PASS` is signed off. A last
-line of `SIGNOFF OPEN` means that everything that failed is on the pending list,
-signoff/pending, which is the one list of what is not met or not built.
+ivlng co-simulation library), Icarus Verilog 13, Verilator, Magic, Python 3 with
+NumPy, and `signoff`, the project's sign-off tool, with the SKY130 kit in
+`$PDK_ROOT`. Only a run of `signoff` whose last line is `SIGNOFF PASS` is signed
+off. A last line of `SIGNOFF OPEN` means that everything that failed is on the
+pending list, signoff/pending, which is the one list of what is not met or not
+built.
 
 ## Layout of the project
 
 | Folder | Contents |
 |---|---|
 | cells/ | one SPICE subcircuit a block |
-| rtl/ | the sequencer and its package |
-| tb/ | the sequencer's Icarus bench and its co-simulation wrapper |
+| rtl/ | the sequencer, its package and the real-number model of the macro |
+| tb/ | the sequencer's Icarus bench, its co-simulation wrapper and the model's bench |
+| model/ | the committed default parameter file of the model |
 | benches/ | ngspice decks, their post scripts and command benches |
 | benches/include/ | deck fragments shared by the benches |
 | puf/ | the FHD, uniformity, uniqueness and noise-flip code |

@@ -145,6 +145,16 @@ drawn array, on 2026-12-23.
   (42.1 fF) and bitline (25.1 fF) are four to five times the first estimates,
   and every bench on the schematic array now carries the extracted values
   (scripts/make_wire_loads.py).
+- On the extracted array FTG stands 9% to 10% below its final value at the PCH
+  edge at tt and 4.6% to 4.9% at ss (ftg_error_pct of the drawn per-cell
+  resolve, two samples each, work tree of 2026-12-24), against -0.09% on the
+  schematic rows, which the ftg_settled row judges. The extraction couples the
+  FTG line to each of the sixteen word lines by 9 fF, 145 fF in all, and eq
+  drops the word lines four cycles before PCH rises, while the 1 uA replica
+  recharges FTG only slowly. The estimated wire loads put FTG's capacitance to
+  VSS alone, so the schematic benches do not see it. Not mended yet: it is on
+  the pending list. Routing FTG away from the word lines, or ending eq earlier,
+  are the candidates.
 
 ## Benches
 
@@ -191,6 +201,30 @@ drawn array, on 2026-12-23.
   on a clean commit, because the script emptied the report, a tracked file,
   before it asked git. Fix: the tree is named first.
 
+- The standby bench printed 6.84 nA at ff, 1.95 V and 85 C, about 4.8 nA of it
+  ngspice's default GMIN of 1 pS across the array's 2592 n-well junctions (CI
+  run on 34818cd). Fix: the bench sets gmin and abstol to 1e-15 as the array's
+  leakage bench does. `signoff sim signoff/puf.toml standby --corner ff` then
+  gave 2.06 nA, the same within 4 fA at abstol 1e-16 and 5 pA lower at gmin
+  1e-17 (decks rerun by hand, work tree of 2026-12-24). `make crossings` gave
+  1.72 to 2.00 nA. The remaining 2 nA rises with the supply about as 1 nS of
+  conductance would and barely moves with corner or temperature; it is not
+  traced yet.
+- `set run_plot = $curplot` in an included control section silently set an
+  empty name, under the dropped-`$` rule above. The name was unused. A test for
+  a bare `$` after a space in the included control sections found it, and the
+  line is gone.
+- The .noise operating points on the drawn array needed gmin stepping in every
+  run at ss: the sparse solver needs about 123 Newton iterations from the
+  junction start, past ngspice's default limit of 100, and the fall-back took
+  about 590 iterations and 42 s an operating point, so one per-cell resolve of
+  the drawn array took about 520 s of CPU. KLU converges in 81 iterations but
+  cannot run .noise. Fix: `option itl1=400` before the noise runs, 17 s an
+  operating point (scratch runs at ss, work tree of 2026-12-24). Nodesets at
+  the balanced level cut the iterations to 49 but took 99 s, and `snsave` and
+  `snload` could not share the common start of the bisection steps (`snload`
+  refuses a loaded circuit, and after `remcirc` the run began at t = 0).
+
 ## Periphery
 
 - The sense amplifiers drew 15 uA a column while eq held the bitlines at VSS,
@@ -209,6 +243,48 @@ drawn array, on 2026-12-23.
   (one-device operating points, 2026-12-23). Every off decode PMOS of the bias
   block and the header drew it. Fix: those thirteen devices are 0.6 um long.
   The same crossing then gave 0.13 nA at ss, 1.95 V and -20 C.
+
+## Model
+
+- The model bench's first enrollment of the macro and its per-cell resolve of
+  the drawn array, at the same seed, disagreed in 122 and 127 of 256 cells (tt,
+  two samples, work tree of 2026-12-24), as two independent dies would. ngspice
+  draws each kit device's mismatch in netlist order: one extra transistor ahead
+  of the array in the drawn uniqueness deck changed 124 of its 256 responses at
+  tt, sample 1. A seed therefore names a die only together with its netlist.
+  Fix: the model bench's per-cell resolve runs on the enrollment's own netlist,
+  whose corner transient is the enrollment, and the kit devices ahead of the
+  macro stand as in the readout bench (a test compares the two lists), so the
+  model's die is the readout bench's die of the same seed. The resolve and
+  resolve_drawn benches are other dies of the same seeds.
+- The block runs first read the row after t_end, where the resolve bench's
+  sources turn the macro off: VDDP collapsed after the first read, and the
+  second read found SAE and the word line at -0.2 V. Fix: rd_en rises at the
+  falling edge after the latch phase, as the sequencer raises it, and both
+  reads end before the macro is turned off.
+- The first parameter file had a negative static current in the latch phase
+  (-2.3 uA) and a negative wake charge (-10.7 pC). ngspice's trapezoidal rule
+  leaves a current that swings by about 18 uA from step to step across the
+  supply's capacitance, and a window cut inside a step kept half of one swing;
+  the wake tail also held the end of eq. Fix: every window ends on the run's
+  own time points, and wake's static current is taken over its last three
+  cycles, after eq.
+- The block runs first took the standby current in the 10 ns before wake, at
+  457 nA, still the start-up from 0 V. They now end with 1 us of standby with
+  the clock stopped and GMIN lowered, and take the last 0.5 us; the figure
+  there still falls as the latched row forgets its state (7 nA to 1 nA a row
+  in the first microsecond, tt), so it is the current just after an
+  enrollment and not the standby figure, which is the standby bench's. A
+  running clock there cost 2,500 time points and 50 s of CPU.
+- Icarus 13 took the wrong branch of a `case` on a string (`%cmp/u operand
+  width mismatch`) and read line 3 of a parameter file as a `vdd` line. Fix:
+  the reader uses an if-else chain of string compares. Icarus also reads x and
+  z as digits in `%d`, and `$value$plusargs` only warns on text it cannot
+  read, so `+enrollments=x` ran no enrollment and exited 0. Fix: plusargs are
+  read as text and must give exactly one value, and the integer fields of a
+  cell line are checked with `$isunknown`. Icarus 13 has no unpacked array
+  parameters and no output arguments of functions. `$fscanf` cannot read
+  `inf`, so the parameter file writes an open bracket as -1.
 
 ## CPU time of one run of each bench
 
