@@ -61,7 +61,7 @@ model-params: rtl layout
 	  cat build/model_params/spec/model/tt_sample_1/model_params.txt; } > model/params_tt_seed1.txt
 
 model-check: rtl layout
-	scripts/run_model_check.sh $(RUNS)
+	scripts/run_model_check.sh $(RUNS) $(if $(RUN_NAME),"$(RUN_NAME)")
 
 model-enrollments: $(SIM)/puf_model_tb.vvp
 	python3 -m pip install --quiet matplotlib

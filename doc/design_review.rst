@@ -217,4 +217,5 @@ identifiers are those of the review.
        bench misses its 3-minute budget (about 265 s a run at ss); the pending
        row cpu_time says so.
      - The CPU tables and the total that `.ci/run` prints, under 50 minutes on
-       8 cores on a clean clone.
+       8 cores on a clean clone: 2658 s on a clean clone of 719acbc, with
+       15,311 s measured in puf.toml against 15,291 s projected.

@@ -6,7 +6,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from puf.model_sim import BENCH, ROWS, BenchError, read_bench_output, run_bench  # noqa: E402,F401
+from puf.model_sim import BENCH, ROOT, ROWS, BenchError, read_bench_output, run_bench  # noqa: E402,F401
 
 
 # TRANSISTOR ENROLLMENT

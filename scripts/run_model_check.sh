@@ -1,7 +1,8 @@
 #!/usr/bin/env bash
 # The model's read-out energy and response against the readout bench at every corner; writes doc/model_check.md.
 # With a folder argument it reads the readout and model runs that a signoff run left
-# there (build/signoff/puf of a CI run) instead of running both benches again.
+# there (build/signoff/puf of a CI run) instead of running both benches again; a
+# second argument names that run in the report.
 set -uo pipefail
 cd "$(dirname "$0")/.."
 source scripts/recorded_run.sh
@@ -13,9 +14,9 @@ tree=$(tree_name)
 
 if [ $# -ge 1 ]; then
     runs=$1
-    command="the readout and model runs of the signoff run in $runs"
+    command="the readout and model runs of ${2:-the signoff run in $runs}"
     status=0
-    wall=0
+    wall=-
 else
     rm -rf "$out"
     mkdir -p "$out"

@@ -133,7 +133,7 @@ def test_bad_budget_files_fail(name, cause):
 
 def test_committed_budget_file_reads():
     budgets = cpu_table.read_budgets(cpu_table.BUDGET_FILE)
-    assert budgets["resolve"] == 100 and budgets["readout"] == 450 and budgets["model"] == 260
+    assert budgets["resolve"] == 100 and budgets["readout"] == 500 and budgets["model"] == 250
 
 
 # FILE TIMES AND THE COMMAND

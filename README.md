@@ -29,12 +29,12 @@ sequence from a 50 MHz clock.
 
 ## Results
 
-The figures below come from `.ci/run` on a clean clone of commit 34818cd on
-2026-12-24 (`signoff run signoff/puf.toml`, SIGNOFF OPEN, 21 of 29 items passed,
-every other item on the pending list). readout, rowread, standby, reenroll and
-the drawn-array rows simulate the extracted array with the schematic periphery;
-resolve, uniqueness and bias run on the schematic array with the extracted line
-capacitances as wire loads. Samples are fixed mismatch seeds.
+The figures below come from `.ci/run` on a clean clone of commit 719acbc on
+2026-12-24 (`signoff run signoff/puf.toml`, SIGNOFF OPEN, 22 of 29 items passed,
+every other item on the pending list). readout, rowread, standby, reenroll, the
+model and the drawn-array rows simulate the extracted array with the schematic
+periphery; resolve, uniqueness and bias run on the schematic array with the
+extracted line capacitances as wire loads. Samples are fixed mismatch seeds.
 
 | Row | Limit | Worst | Corners and samples | Array | Status |
 |---|---|---|---|---|---|
@@ -43,28 +43,52 @@ capacitances as wire loads. Samples are fixed mismatch seeds.
 | Uniformity | 35% to 65% | 57.8% | 5 corners x 8 | schematic | met |
 | Noise flips, estimate | at most 3% | 0.76% | 5 corners x 8 | schematic | met |
 | Energy, one enrollment and 16 reads | at most 150 pJ | 133.9 pJ | tt x 2 | extracted | met, under the 135 pJ design target |
-| Standby current, header and bias off | at most 10 nA | 6.84 nA | ff | extracted | met |
+| Standby current, header and bias off | at most 10 nA | 2.06 nA | ff | extracted | met |
 | Row read, clock edge to valid word | at most 8 ns | 2.86 ns | ss | extracted | met |
 | Bitline split at the sense enable | at least 150 mV | 216 mV | every corner | extracted | met |
 | Whole macro, bits read wrong | 0 | 0 | 5 corners x 2 | extracted | met |
+| Model enrollment energy against the transistors | at most 20% | 7.9% | 5 corners x 2 | extracted | met |
 | Environmental flips, drawn array | at most 5% | 0.78% | ss x 8 | extracted | met |
 | Uniformity and uniqueness, drawn array | as above | 55.9%, 50.3% | tt x 8 | extracted | met |
 | Enrollment after a reset in the ramp, bits that differ | 0 | 0 | ss, ff x 2 | extracted | met |
 | Precharge pair loop gain | at most 0.9 | 1.60 to 2.75 | 5 corners x 8 | schematic | missed, listed |
 
+The standby figure was 6.84 nA until this run, most of it ngspice's default
+GMIN across the array's 2592 n-well junctions; the standby bench now lowers it
+as the array's leakage bench does (failure notes, Benches).
+
 The drawn array (doc/puf_array.png, doc/puf_cell.png) passes DRC, LVS and its
 leakage row in `signoff run signoff/array.toml` in the same CI run (SIGNOFF
-PASS, 0.336 nA at ff). The cell is 7.68 x 6.35 um and the array with its dummy
-ring 138.2 x 114.3 um.
+PASS). The cell is 7.68 x 6.35 um and the array with its dummy ring 138.2 x
+114.3 um.
 
-The whole of `.ci/run` took 2209 s on eight cores, under the 40-minute target:
-puf.toml ran six runs at a time for 2153 s of wall time and 12,447 s of CPU.
-One readout run takes 414 s of CPU at tt and about 480 s at ss and ff, over its
-4-minute budget, which stays on the pending list, and a resolve run 96 s at ss
-(single runs on the work tree of 2026-12-24). The readout's energy at tt
-sample 2 stands within 0.12 pJ of the same deck at trtol 1. The note CPU time of one run of
-each bench in doc/failures.md records those runs, where the time goes and what
-was tried.
+The whole of `.ci/run` took 2658 s on eight cores, under the 50-minute target:
+puf.toml ran six runs at a time for 2596 s of wall time. `.ci/run` prints a CPU
+table of each configuration after its run: the measured time of each bench's
+runs beside the runs times the projection a run in signoff/cpu_budget.tsv. No
+log records CPU time, so the measured figure adds up the wall time of each
+one-thread job, which single runs put within about 1% of their CPU time. In
+the run on 719acbc, with the projections it had then:
+
+| Bench | Runs | ngspice runs | Measured s | Largest run s | Projected a run s | Projected s |
+|---|---|---|---|---|---|---|
+| resolve | 40 | 40 | 3923 | 118 | 100 | 4000 |
+| readout | 10 | 10 | 4954 | 576 | 450 | 4500 |
+| model | 10 | 30 | 2429 | 311 | 260 | 2600 |
+| reenroll | 4 | 12 | 1153 | 354 | 180 | 720 |
+| resolve_drawn | 16 | 16 | 1075 | 93 | 80 | 1280 |
+| rowread | 5 | 5 | 682 | 210 | 180 | 900 |
+| uniqueness_drawn | 1 | 8 | 505 | 505 | 640 | 640 |
+| uniqueness | 1 | 8 | 451 | 451 | 480 | 480 |
+| standby | 1 | 1 | 117 | 117 | 150 | 150 |
+| bias, seqcheck | 6 | 6 | 22 | 7 | 3, 6 | 21 |
+| total | 94 | 136 | 15311 | | | 15291 |
+
+The readout (495 s a run against the plan's 240 s), the model bench (243 s
+against 180 s) and reenroll (288 s against 180 s) run over their budgets, and
+the pending row cpu_time lists them; signoff/cpu_budget.tsv now holds their
+measured figures. The note CPU time of one run of each bench in
+doc/failures.md records where the time goes and what was tried.
 
 Recorded runs outside CI:
 
@@ -74,6 +98,8 @@ Recorded runs outside CI:
 - `make extracted-corners` (doc/extracted_corners.md): resolve and uniqueness
   on the drawn array at every corner, all met.
 - `make noise-check` (doc/noise_check.md), below.
+- `make model-check` (doc/model_check.md) and `make model-enrollments`
+  (doc/model_enrollments.md), in the section Model.
 
 The noise-flip estimate follows each cell's own decision. A three-step
 bisection from 0.3 nA brackets the constant differential current at Q and QB
@@ -93,6 +119,97 @@ devices are silent in transient. A count under seeded transient noise
 (the two steps of `make noise-check`, work tree of 2026-12-23, ff, two samples
 of 40 seeds) agrees with it, with 81 flips against 79.0 expected and 33 against
 32.2, as the note Noise-flip check records.
+
+## Model
+
+rtl/puf_model.sv is a timed real-number model of the macro for the chip's
+simulations. It takes the sequencer's outputs on the pins of puf_macro, serves
+row_word, and counts the energy drawn from VDD as a real. It reads one parameter
+file, named by its PARAMS parameter or `+puf_params=FILE`.
+
+| Port | Direction | Function |
+|---|---|---|
+| clk, wake, bias_en, eq, pch, step[7:0], foot_on, rd_en, addr_q[3:0], standby | input | the sequencer's outputs |
+| row_word[15:0] | output | word of the row read, valid T_READ (2.9 ns) after the rising clock edge, 0 in standby |
+| energy | output, real | J drawn from VDD so far, exact at every control edge and clock edge |
+
+Each phase (standby, wake, precharge, ramp, latch, read, as the pins show it)
+draws a charge at its start and a static current through it. The PCH rise adds
+256 times a cell's charge, and each cell draws its footer current while PCH is
+high; each read draws one row's charge at its rising clock edge. At the falling
+edge of PCH each cell takes its response, reversed where a noise current
+sigma * N(0, 1) exceeds its balancing current x, with x uniform in the cell's
+bracket (x at the bracket's lower end where no bisection step reversed the
+cell). Both draws come from the model's own seeded generator (`+puf_seed=N`),
+and `+puf_noise=0` turns them off. This is the law of the transistor estimate
+above, so the model's noise flips follow it cell by cell. A wake shorter than
+32 cycles, a precharge shorter than 32 or fewer than eight header steps leave the
+cells undecided (X), with a warning.
+
+### Parameters from the transistors
+
+The `model` command bench makes one parameter file for each corner and sample
+of the model_energy row, and holds the model to a transistor run of the same
+seed:
+
+- Two block runs of the macro's own periphery, one with a single schematic row
+  and one with none (benches/include/model_blocks.spi, generated from
+  cells/puf_macro.spice), run precharge and ramp with the clock held, read row 0
+  twice and end in standby. Each phase of the macro is the bare periphery plus
+  sixteen times one row's share, and a cell's precharge charge and current are
+  a sixteenth of the row's share in precharge. The standby figure there is the
+  current in the microsecond after an enrollment, which still falls; the
+  settled standby figure is the standby bench's.
+- One enrollment of the whole macro on the extracted array, also with the clock
+  held, whose transient is the corner transient of a per-cell resolve under the
+  macro: three bisection steps and four noise runs give each cell's response,
+  balancing-current bracket and sigma (cell_figures.txt). Its energy from the
+  rise of wake to the rise of rd_en is the transistor figure. ngspice draws each
+  device's mismatch in netlist order, so the kit devices ahead of the macro
+  stand exactly as in the readout bench, and a seed gives the readout bench's
+  die.
+- The model in Icarus under the sequencer, once without noise (its energy and
+  its sixteen words) and for 400 enrollments with noise.
+
+It prints energy_error_pct (the size of the model's error against the
+transistor enrollment), model_noise_flip_pct beside the transistor estimate
+noise_flip_pct of the same cells, response_differences (the model's words
+without noise against the enrollment's cells; both come from one transient, so
+this checks the model's reading of its file and its bit order), and each phase's
+energy on both.
+
+In the CI run on 719acbc the model's enrollment energy lay within 0.26% to 7.9%
+of the transistor enrollment over the five corners and two samples (worst at
+ff, sample 1: 136.1 pJ against 126.1 pJ). Over 400 enrollments its noise flips
+came within 0.05 points of the transistor estimate of the same cells (0.216% to
+0.850% against 0.225% to 0.854%), and its words without noise equalled the
+enrollment's cells in every run. Phase by phase it is less close: wake reads 3%
+to 42% high, precharge 1% to 7% low and the ramp 16% low to 9% high, so a phase
+figure of the model is good to about 40%, and only the enrollment as a whole to
+the row's 20%. The wake surplus comes at the end of eq, where in a first trial at tt a schematic row
+draws 0.42 pJ against about 0.19 pJ for a row of the extracted array; it is not
+traced further. A run takes 243 s on average and 311 s at most (the CPU table
+above): at ss about 20 s for the two block runs, 62 s for loading and the
+enrollment transient, 98 s for the three bisection steps, 77 s for the four
+noise runs and a few seconds in Icarus (single runs on the work tree of
+2026-12-24). That is over its 3-minute budget, after the three attempts that the
+failure notes record.
+
+Against the readout bench (doc/model_check.md, from the same CI run), the
+model's response equals the words read in every corner and sample, 0 bits,
+which shows that the model bench draws the readout bench's die. Its read-out
+energy is 10% to 15% lower than the readout bench's read phase, whose clock and
+co-simulated sequencer also run during the reads. At fs, sample 2, the run with
+the highest noise figure, 1000 enrollments of the model gave 2195 flips against
+2186.2 expected and a 95% interval of 2109 to 2263 (doc/model_enrollments.md,
+from model/params_fs_seed2.txt), so the model's noise figure and the transistor
+estimate agree within the count's interval.
+
+`make model-params` writes the committed model/params_tt_seed1.txt from the
+bench's tt sample 1. `make model-check` (doc/model_check.md) sets the model's
+read-out energy and response against the readout bench at every corner, and
+`make model-enrollments` (doc/model_enrollments.md) sets 1000 enrollments of one
+die against the Poisson-binomial law of its cells' flip probabilities.
 
 ## Getting started
 
@@ -146,5 +263,18 @@ built.
 - The precharge pair's loop gain is above one in this kit, so each cell latches
   during precharge from the symmetric start that the eq phase gives it.
 - `make layout` draws the array into build/layout; `make pictures` redraws the
-  PNGs; `make crossings`, `make extracted-corners` and `make noise-check` are
-  recorded runs outside CI.
+  PNGs; `make crossings`, `make extracted-corners`, `make noise-check`, `make
+  model-check` and `make model-enrollments` are recorded runs outside CI.
+  `make model-check RUNS=build/signoff/puf RUN_NAME="..."` reads the runs of a
+  sign-off run instead of running both benches again.
+- A mismatch seed names a die only together with its netlist, because ngspice
+  draws each kit device's mismatch in netlist order. The readout and model
+  benches share one die a seed; the resolve, resolve_drawn, uniqueness and
+  reenroll benches each have dies of their own.
+- The resolve post writes cell_figures.txt in each run folder: a line a cell
+  with its response, balancing-current bracket, noise sigma referred to the same
+  injection, and flip probability. The cell tables of the decks are
+  `row col split_pre final`.
+- On the extracted array FTG stands 5% to 10% low at the PCH edge, where the
+  schematic rows show 0.3% at most; the pending row ftg_settled_drawn has the
+  cause.

@@ -409,3 +409,25 @@ at once on this machine. Energy is the row's figure in pJ.
   saves about 100 of those iterations with the same figures. Not taken:
   `.nodeset` instead of `.ic` (the cells lost their pattern), `.ic` on Q alone
   (631 iterations), and a `uic` start (cycle energy 2.62 pJ against 2.27 pJ).
+
+### The model bench's 3-minute budget
+
+The model bench misses its budget of 3 CPU minutes a run after three attempts,
+each measured with `signoff sim signoff/puf.toml model --samples 2 -j 2` on the
+work tree of 2026-12-24, two runs at once beside two to four other runs:
+
+1. A per-cell resolve of the drawn array in the resolve circuit, then a
+   separate clockless enrollment of the macro: about 280 s a run at tt (the
+   resolve 190 s, the enrollment 66 s, the block runs 20 s), and the resolve
+   alone 520 s at ss, where every noise operating point fell back to gmin
+   stepping.
+2. `option itl1=400` for the noise runs, which cut the resolve at ss to about
+   227 s, and the enrollment's transient taken as the resolve's corner
+   transient, which saves one transient and its loading (about 50 s).
+3. Four noise cells in place of eight: 265 s a run at ss (block runs 20 s,
+   loading and the enrollment transient 62 s, three bisection steps 98 s, four
+   noise runs 77 s).
+
+Two bisection steps would save about 30 s and coarsen every bracket by half;
+two noise cells about 38 s. Neither was taken, since the first widens the model's
+own law and the second halves the sample behind every sigma.
