@@ -23,13 +23,21 @@ setup:
 check: setup rtl layout test signoff pending
 
 # RTL
-rtl: $(SIM)/puf_seq_cosim.vvp $(SIM)/puf_seq_tb.vvp $(SIM)/puf_model_tb.vvp
+rtl: $(SIM)/puf_seq_cosim.vvp $(SIM)/puf_seq_tb.vvp $(SIM)/puf_model_tb.vvp $(SIM)/puf_logic_tb.vvp $(SIM)/puf_reset_tb.vvp
 
 $(SIM)/puf_seq_cosim.vvp: rtl/puf_pkg.sv rtl/puf_seq.sv tb/puf_seq_cosim.sv
 	mkdir -p $(SIM)
 	iverilog -g2012 -s puf_seq_cosim -o $@ $^
 
 $(SIM)/puf_seq_tb.vvp: rtl/puf_pkg.sv rtl/puf_seq.sv tb/puf_seq_tb.sv
+	mkdir -p $(SIM)
+	iverilog -g2012 -o $@ $^
+
+$(SIM)/puf_reset_tb.vvp: rtl/puf_pkg.sv rtl/puf_seq.sv tb/puf_reset_tb.sv
+	mkdir -p $(SIM)
+	iverilog -g2012 -o $@ $^
+
+$(SIM)/puf_logic_tb.vvp: rtl/puf_pkg.sv rtl/puf_seq.sv rtl/puf_model.sv tb/puf_logic_tb.sv
 	mkdir -p $(SIM)
 	iverilog -g2012 -o $@ $^
 
@@ -81,8 +89,10 @@ pictures: layout
 # TESTS
 test: logic pytest
 
-logic: $(SIM)/puf_seq_tb.vvp
-	vvp -n $<
+logic: $(SIM)/puf_seq_tb.vvp $(SIM)/puf_logic_tb.vvp $(SIM)/puf_reset_tb.vvp
+	vvp -n $(SIM)/puf_seq_tb.vvp
+	vvp -n $(SIM)/puf_logic_tb.vvp
+	vvp -n $(SIM)/puf_reset_tb.vvp
 	verilator --lint-only -Wall rtl/puf_pkg.sv rtl/puf_seq.sv --top-module puf_seq
 
 pytest:
@@ -108,6 +118,25 @@ extracted-corners: layout
 noise-check:
 	signoff sim signoff/puf.toml resolve --corner ff --samples 2 -j 2 --out build/noise_check/resolve
 	python3 benches/noise_check.py --resolve build/noise_check/resolve --out build/noise_check
+
+# The sequencer through the stock OpenROAD flow, as the flow bench runs it.
+.PHONY: flow
+
+flow:
+	mkdir -p build/flow/run
+	SIGNOFF_DIR=build/flow/run bash benches/flow.sh
+
+# Both read a finished sign-off folder (RUN=build/signoff/puf, or a CI clone's).
+.PHONY: datasheet-plots noise-band
+
+datasheet-plots:
+	@test -n "$(RUN)" || { echo "datasheet-plots: give the sign-off folder as RUN=..." >&2; exit 2; }
+	python3 -m pip install --quiet matplotlib
+	python3 scripts/datasheet_plots.py --run $(RUN) --out doc/plots
+
+noise-band:
+	@test -n "$(RUN)" || { echo "noise-band: give the sign-off folder as RUN=..." >&2; exit 2; }
+	python3 scripts/noise_band.py --run $(RUN)
 
 pending:
 	@echo "== signoff/pending: what is not met or not built"

@@ -31,7 +31,7 @@ xwp 0 ftg 0 0 0 0 0 0 0 puf_periphery_wires
 
 .control
 set noaskquit
-save i(vdd) i(vpin) v(ftg)
+save i(vdd) i(vpin) i(vfoot_drain) v(ftg)
 run
 meas tran i_vdd_bias avg i(vdd) from=1.5u to=2u
 meas tran i_vdd_on avg i(vdd) from=2.5u to=3u
@@ -39,6 +39,7 @@ meas tran i_vdd_off avg i(vdd) from=4.5u to=5u
 meas tran i_pin_off avg i(vpin) from=4.5u to=5u
 meas tran i_pin_on avg i(vpin) from=2.5u to=3u
 meas tran ftg_bias find v(ftg) at=2u
+meas tran i_foot_bias avg i(vfoot_drain) from=1.5u to=2u
 meas tran ftg_on find v(ftg) at=3u
 meas tran ftg_off find v(ftg) at=5u
 let bias_state_na = -1e9 * i_vdd_bias
@@ -46,12 +47,14 @@ let on_state_na = -1e9 * i_vdd_on
 let off_state_na = -1e9 * i_vdd_off
 let off_pin_na = 1e9 * i_pin_off
 let on_pin_na = 1e9 * i_pin_on
+let footer_na = -1e9 * i_foot_bias / 256
 echo "bias_state_na = $&bias_state_na"
 echo "on_state_na = $&on_state_na"
 echo "off_state_na = $&off_state_na"
 echo "off_pin_na = $&off_pin_na"
 echo "on_pin_na = $&on_pin_na"
 echo "ftg_bias_v = $&ftg_bias"
+echo "footer_na = $&footer_na"
 echo "ftg_on_v = $&ftg_on"
 echo "ftg_off_v = $&ftg_off"
 .endc

@@ -89,8 +89,17 @@ identifiers are those of the review.
      - The model's energy row compared the model with the block runs that set
        its parameters, so it could not fail.
      - Medium
-     - The model is to be compared with one transistor enrollment of the macro.
-     - Not built yet: the model and its row are listed as pending.
+     - The model bench holds the model to one transistor enrollment of the
+       macro on the extracted array, at the same corner and seed, while the
+       model's parameters come from block runs of their own.
+     - The model_energy row (5 corners x 2 samples), and the planted fault
+       bias_replica_units (tests/faults/bias_replica_units.patch), which drops
+       two of the bias replica's ten units. On a patched copy the footer current
+       went from 95.5 to 100.4 nA over the five corners to 119 to 125 nA at
+       ss, tt and ff, and at tt the model bench's model_precharge_pj from 57.8 and 59.2 pJ (CI run
+       on 719acbc) to 64.1 and 61.7 pJ (samples 1 and 2, `signoff sim` on the
+       work tree of 2026-12-24). CI catches it with the footer_current row of
+       the bias bench at every corner, a few seconds a run.
    * - DR-11
      - CI could not finish in 30 minutes on the plan's own run times.
      - Medium

@@ -3,11 +3,13 @@ from pathlib import Path
 import numpy as np
 
 from puf import metrics
+from puf.noise_band import sample_added_power
 from puf.resolve_files import (COLUMNS, SCHEMATIC_NODE, CellFigures, ResolveFileError, check_cell_figures,
                                read_bisection, read_cells, read_loop, read_noise, read_waves)
 
 SEPARATION = 0.04    # V between the two transients, where a cell's linear response ends
 HOLD = 0.1           # largest ratio of a sampled cell's own port conductance to the probe's
+STILL = 1e-2         # largest phase, 2 pi f T, of the noise below the spectra over a cell's window
 
 
 def noise_sample(sample):
@@ -48,15 +50,20 @@ def bracketing_runs(brackets, index):
     return below, int(np.argmax(levels == brackets.high[index])) + 1
 
 
-def cell_sigmas(runs, brackets, sample):
+def cell_sigmas(runs, brackets, sample, band_start=None):
     """Noise of every cell referred to its balancing current, carried along its separatrix.
 
     runs[0] is the corner transient and runs[n] the waves of bisection step n. The two
     transients next to a cell's separatrix differ only by their injections, so their
     difference over that of the levels is the cell's linear response there, up to the
     point where they part by SEPARATION.
+
+    The band starts at the spectra's first point (1 Hz in the benches), or at band_start
+    (Hz) below it. Noise below the first point is a constant offset over the window, so its
+    power adds to every cell's sigma squared as it stands.
     """
     frequency, power, capacitance = noise_sample(sample)
+    longest = 0.0
     levels = np.vstack([np.zeros(brackets.side.size), brackets.levels])
     end = min(run.time[-1] for run in runs)
     sigmas = np.zeros(brackets.side.size)
@@ -76,8 +83,15 @@ def cell_sigmas(runs, brackets, sample):
             row, column = divmod(index, COLUMNS)
             raise ResolveFileError(f"cell ({row}, {column}) shows no response to the injected current")
         window = slice(start, last + 1)
+        longest = max(longest, time[last] - time[start])
         sigmas[index] = metrics.carried_noise(time[window], response[window], capacitance, frequency, power)
-    return sigmas
+    if band_start is None:
+        return sigmas
+    if 2 * np.pi * frequency[0] * longest > STILL:
+        raise ResolveFileError(f"a {longest:.3g} s window sees the noise at {frequency[0]:.3g} Hz move, "
+                               f"so the noise below it is not a constant offset")
+    added, _ = sample_added_power(sample, band_start)
+    return np.sqrt(sigmas ** 2 + added)
 
 
 def read_runs(folder, brackets, node=SCHEMATIC_NODE):
@@ -87,15 +101,15 @@ def read_runs(folder, brackets, node=SCHEMATIC_NODE):
                                                       for step in range(1, steps + 1)]
 
 
-def noise_estimate(corner, brackets, sample, runs):
-    """Per-cell flip probabilities and noise currents."""
+def noise_estimate(corner, brackets, sample, runs, band_start=None):
+    """Per-cell flip probabilities and noise currents, with the band of cell_sigmas."""
     sides = np.where(corner.final > 0, 1.0, -1.0)
     differing = np.nonzero(sides != brackets.side)[0]
     if differing.size:
         row, column = divmod(int(differing[0]), COLUMNS)
         raise ResolveFileError(
             f"the bisection and the corner transient disagree on the decision of cell ({row}, {column})")
-    sigmas = cell_sigmas(runs, brackets, sample)
+    sigmas = cell_sigmas(runs, brackets, sample, band_start)
     return flip_probabilities(brackets.low, brackets.high, sigmas), sigmas
 
 
@@ -109,7 +123,7 @@ def cell_table(response, low, high, sigma):
                                           flip_probability=flip_probabilities(low, high, sigma)))
 
 
-def cell_results(folder, node=SCHEMATIC_NODE):
+def cell_results(folder, node=SCHEMATIC_NODE, band_start=None):
     """Corner cells, brackets and the figures of every cell, from the corner transient, the
     bisection and the noise runs that a resolve deck wrote in folder."""
     folder = Path(folder)
@@ -117,7 +131,7 @@ def cell_results(folder, node=SCHEMATIC_NODE):
     brackets = read_bisection(folder / "bisect.txt")
     sample = read_noise(folder / "noise.txt")
     runs = read_runs(folder, brackets, node)
-    _, sigmas = noise_estimate(corner, brackets, sample, runs)
+    _, sigmas = noise_estimate(corner, brackets, sample, runs, band_start)
     return corner, brackets, cell_table(corner.bits, brackets.low, brackets.high, sigmas)
 
 

@@ -5,7 +5,7 @@ package puf_pkg;
 
   // CYCLE COUNTS
   localparam int WAKE_CYCLES      = 32;
-  localparam int EQ_CYCLES        = 28;  // word lines and clears off for the last 4 wake cycles
+  localparam int EQ_CYCLES        = 12;  // ends 20 cycles ahead of PCH, so FTG recovers from the word lines falling
   localparam int PRECHARGE_CYCLES = 32;
   localparam int RAMP_STEPS       = 8;
   localparam int STEP_CYCLES      = 2;

@@ -1,6 +1,6 @@
 * CYCLE COUNTS
 .param wake_cycles = 32
-.param eq_cycles = 28
+.param eq_cycles = 12
 .param precharge_cycles = 32
 .param ramp_steps = 8
 .param step_cycles = 2

@@ -211,6 +211,62 @@ read-out energy and response against the readout bench at every corner, and
 `make model-enrollments` (doc/model_enrollments.md) sets 1000 enrollments of one
 die against the Poisson-binomial law of its cells' flip probabilities.
 
+## Sequencer
+
+rtl/puf_seq.sv is checked by three Icarus testbenches, which `make logic` runs
+and the `logic` command bench runs for the rows logic_bench and logic_reset:
+
+- tb/puf_seq_tb.sv, the sequencer alone against a toy word model.
+- tb/puf_logic_tb.sv, the sequencer driving three copies of the model (the tt
+  seed-1 die and the fs seed-2 die without noise, and the fs die with noise). It
+  times every phase at the model's pins against rtl/puf_pkg.sv, holds the phase
+  controls to rising edges and the read controls to falling edges, checks
+  standby and done every cycle, reads the rows in a scrambled order in each of
+  four back-to-back enrollments, and holds each word to the model's own cells
+  (with noise on, to the cells that the model itself flipped). It makes 2720
+  checks.
+- tb/puf_reset_tb.sv asserts reset at 19 points across every phase, at two
+  offsets from the clock edge and for three lengths, and drops enroll at the
+  same points. It counts any unknown output after the first reset, and any
+  output off its standby level one cycle after a reset or, for a dropped
+  enroll, at the edges that the synchroniser sets. It runs 74 cases.
+
+The `flow` command bench (benches/flow.sh, also `make flow`) takes the sequencer
+through the kit's stock OpenROAD flow on sky130hd ($FLOW_HOME) with the slow
+(ss, -40 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty corners, a 5% derate on
+cell and net delays (1.05 late, 0.95 early) and a fixed OR_SEED, then times the
+final database once at each corner with the flow's own SPEF. It prints the worst
+setup and hold slack of the two corners, the routing DRC, antenna and unrouted
+violations, and the derate read back from the timing session. The flow's `make
+lvs` fails as installed (its deck can't read a resistor of the cells' CDL), so
+the script leaves LVS out. The one SPEF comes from the platform's nominal RC
+rules at both corners. On the work tree of 2026-12-24 the block had 156 cells
+(202 with taps) in a 62.6 x 62.6 um die, with 5.37 ns of setup slack (row_addr
+into addr_q on the falling edge, slow corner), 0.106 ns of hold slack (removal
+from the reset synchroniser, fast corner) and no violation, in 133 to 151 s of
+CPU a run on one core (three runs with the same figures and the same DEF).
+doc/sequencer_layout.png is its routed block.
+
+## Planted faults
+
+Each fault is a patch under tests/faults/ whose first lines say that it is a
+deliberate test bug. `signoff run` applies it to a copy of the project and
+reruns the item it names, which must fail there and pass without it.
+
+| Fault | Configuration | Slip | Caught by |
+|---|---|---|---|
+| bias_replica_units | puf.toml | the bias replica keeps eight of its ten footer units, so each footer mirrors an eighth of the bench current (a figure that the model's precharge energy takes up) | footer_current row, bias bench at every corner (119 to 125 nA against at most 110) |
+| bias_switch_polarity | puf.toml | the series switch at ibias takes the inverted enable | bias_off_pin row (997 to 1004 nA against at most 1 nA) |
+| cap_plate_via | array.toml | both via3 of a cell's node stacks are drawn at Q's x, so QB's capacitor plate floats | LVS of the drawn array |
+| precharge_short | puf.toml | an off-by-one in the precharge count's compare, so PCH is high for 31 cycles | logic_bench row (196 failed checks) |
+
+Each one was run on a patched copy while it was built (`signoff sim` of its row,
+and `signoff run signoff/array.toml --only faults` for the layout fault); the
+figures above are from those runs. The two circuit faults sit in the bias block
+because its bench takes a few seconds a run. A header fault (one periphery
+switch with its body on VDDP) gave 479 uA on the standby bench at ff, but costs
+3.8 CPU minutes a rerun, so it was left out of CI.
+
 ## Getting started
 
 On a fresh machine, from the project's root:
@@ -229,14 +285,15 @@ mismatch seed 3 on transistors with the readout bench instead (several CPU
 minutes a sample; signoff runs at least two samples, so SEED samples run and the
 last is printed).
 
-`make check` installs pytest, builds the sequencer, the model bench and the drawn
-array, runs the logic bench, the lint and the Python tests, runs `signoff run` on
+`make check` installs pytest, builds the sequencer, its testbenches and the drawn
+array, runs the three sequencer testbenches, the lint and the Python tests, runs `signoff run` on
 every configuration in signoff/ with a CPU table for each, and prints
 signoff/pending. `.ci/run` runs `make setup` and `make check`.
 
 The project needs these tools on the PATH: ngspice 45 (with XSPICE and the
-ivlng co-simulation library), Icarus Verilog 13, Verilator, Magic, Python 3 with
-NumPy, and `signoff`, the project's sign-off tool, with the SKY130 kit in
+ivlng co-simulation library), Icarus Verilog 13, Verilator, Magic, OpenROAD and
+Yosys with OpenROAD-flow-scripts in `$FLOW_HOME`, Python 3 with NumPy, and
+`signoff`, the project's sign-off tool, with the SKY130 kit in
 `$PDK_ROOT`. Only a run of `signoff` whose last line is `SIGNOFF PASS` is signed
 off. A last line of `SIGNOFF OPEN` means that everything that failed is on the
 pending list, signoff/pending, which is the one list of what is not met or not
@@ -248,15 +305,17 @@ built.
 |---|---|
 | cells/ | one SPICE subcircuit a block |
 | rtl/ | the sequencer, its package and the real-number model of the macro |
-| tb/ | the sequencer's Icarus bench, its co-simulation wrapper and the model's bench |
+| tb/ | the sequencer's Icarus bench, its bench around the model, its reset test, its co-simulation wrapper and the model's bench |
+| flow/ | the sequencer's design configuration and constraints for the stock OpenROAD flow |
 | model/ | the committed default parameter file of the model |
 | benches/ | ngspice decks, their post scripts and command benches |
 | benches/include/ | deck fragments shared by the benches |
 | puf/ | the FHD, uniformity, uniqueness and noise-flip code |
 | tests/ | pytest tests, with their inputs in tests/cases/ |
 | signoff/ | the sign-off configuration, its locked limits and the pending list |
-| scripts/ | generators of committed deck fragments, the layout pictures and the recorded runs |
-| doc/ | the design review table, the design failures and the recorded runs |
+| scripts/ | generators of committed deck fragments, the layout pictures, the datasheet's plots and table, and the recorded runs |
+| tests/faults/ | the planted faults, each a patch that the fault check applies to a copy |
+| doc/ | the datasheet, the design review table, the design failures and the recorded runs |
 
 ## Notes
 
@@ -275,6 +334,6 @@ built.
   with its response, balancing-current bracket, noise sigma referred to the same
   injection, and flip probability. The cell tables of the decks are
   `row col split_pre final`.
-- On the extracted array FTG stands 5% to 10% low at the PCH edge, where the
-  schematic rows show 0.3% at most; the pending row ftg_settled_drawn has the
-  cause.
+- eq ends 20 cycles ahead of PCH (EQ_CYCLES = 12), because the extracted
+  array couples FTG to the sixteen word lines by 145 fF and FTG must recover
+  from their fall before precharge (failure notes, Layout).

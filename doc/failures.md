@@ -152,9 +152,14 @@ drawn array, on 2026-12-23.
   FTG line to each of the sixteen word lines by 9 fF, 145 fF in all, and eq
   drops the word lines four cycles before PCH rises, while the 1 uA replica
   recharges FTG only slowly. The estimated wire loads put FTG's capacitance to
-  VSS alone, so the schematic benches do not see it. Not mended yet: it is on
-  the pending list. Routing FTG away from the word lines, or ending eq earlier,
-  are the candidates.
+  VSS alone, so the schematic benches do not see it. Fix: eq now ends after 12
+  wake cycles instead of 28 (EQ_CYCLES), 20 cycles ahead of PCH, which gives
+  the replica time to recharge FTG. On a copy with that change the model
+  bench's transistor enrollment at ff gave ftg_error_pct of -0.085% and -0.072%
+  (samples 1 and 2) against -18.3% and -17.3% in the CI run on 719acbc, and the
+  reenroll bench at ss still gave 0 reenroll and 0 reset errors, so 12 cycles
+  still empty every cell (`signoff sim` of both benches on the work tree of
+  2026-12-24). The schematic FTG was within 0.3% with either length.
 
 ## Benches
 
@@ -243,6 +248,34 @@ drawn array, on 2026-12-23.
   (one-device operating points, 2026-12-23). Every off decode PMOS of the bias
   block and the header drew it. Fix: those thirteen devices are 0.6 um long.
   The same crossing then gave 0.13 nA at ss, 1.95 V and -20 C.
+
+## Sequencer
+
+- The reset test reported standby as unknown in a sequencer altered by hand
+  (done without a reset value), where standby was clean. `$isunknown` of a
+  function's result is always 1 in Icarus 13. Fix: the result goes into a
+  variable first, and `$isunknown` tests that.
+- The logic bench's check that the models had decided their cells could not
+  fail at first: it ran after the return to standby, where the model has
+  already cleared its warning, and passed on the planted one-cycle-short
+  precharge while the words were unknown. Fix: the check runs when rd_en rises.
+- With noise on, four enrollments of the tt seed-1 parameter file showed one
+  flip, too few to exercise the noise path of the logic bench. Fix: the noisy
+  model reads model/params_fs_seed2.txt, the highest noise figure of the CI run
+  on 719acbc, which gives four flips with noise seed 7, and the bench requires
+  at least one.
+- In the first flow run the final timing reported enroll and rst_n without an
+  input delay, with only a false path on them. Fix: a 0 ns clocked input delay
+  ahead of the false path. The one unconstrained endpoint left is the
+  synchroniser's first stage.
+- The final SPEF left five drivers unannotated (a half adder's SUM, three clock
+  tree dummy loads and a tie cell's LO), all of them on nets that reach no other
+  terminal. Fix: the parasitics check counts only drivers whose net reaches
+  another terminal. Its first form crashed with STA-0100 on `get_ports
+  -of_objects` for a net, and now follows the database's terminals.
+- The routing DRC and antenna reports are empty after a clean route, so they
+  can't be told apart from cut-off files. The flow script also reads the route
+  log's last counts, and fails if the two disagree.
 
 ## Model
 
