@@ -10,6 +10,8 @@ from puf.runs import RunError, environment_path, existing, run_deck, run_failure
 CORE = "benches/include/drawn_core.spi"
 RESET_CORE = "benches/include/reset_core.spi"
 TRAN = "benches/include/drawn_tran.spi"
+TRAN_LINE = "tran 5n {$stop_time}"
+TRAN_FROM_REST = "tran 5n {$stop_time} 0 10n uic"
 RESPONSE_FILE = "cells_corner.txt"
 IGNORED_IC = "IC on non-existent node"
 
@@ -36,6 +38,22 @@ def deck(title, header, netlist, core, tran, initial=None):
         lines.append(f".include {initial}")
     lines += [f".include {tran}", ".end", ""]
     return "\n".join(lines)
+
+
+def from_rest(control):
+    """The uniqueness control section with its transient started from rest (uic).
+
+    The operating point at t = 0 needs gmin stepping on the extracted array. From
+    rest, with steps of up to 10 ns, a fresh enrollment at ss took 54 s of CPU
+    against 128 s, with the same 256 decisions. eq empties every cell whatever
+    the start, and under uic the complement run's .ic still sets Q and QB at t = 0.
+    """
+    lines = control.splitlines(keepends=True)
+    found = [index for index, line in enumerate(lines) if line.strip() == TRAN_LINE]
+    if len(found) != 1:
+        raise ValueError(f"expected the line '{TRAN_LINE}' once in the control section, found it {len(found)} times")
+    lines[found[0]] = lines[found[0]].replace(TRAN_LINE, TRAN_FROM_REST)
+    return "".join(lines)
 
 
 def ignored_initial_state(label, folder):
@@ -74,7 +92,9 @@ def main(argv=None):
         netlist = existing(environment_path("SIGNOFF_NETLIST"), "SIGNOFF_NETLIST")
         core = existing(arguments.core, "resolve core")
         reset_core = existing(arguments.reset_core, "reset core")
-        tran = existing(arguments.tran, "control section")
+        control = existing(arguments.tran, "control section")
+        tran = work / "tran_from_rest.spi"
+        tran.write_text(from_rest(control.read_text()))
 
         fresh_folder = work / "fresh"
         fresh_folder.mkdir(parents=True, exist_ok=True)

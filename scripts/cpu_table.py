@@ -11,6 +11,9 @@ from pathlib import Path
 BUDGET_FILE = Path(__file__).resolve().parents[1] / "signoff" / "cpu_budget.tsv"
 BUDGET_HEADER = ["bench", "cpu_seconds", "reason"]
 
+# Command benches that run Icarus or OpenROAD, not ngspice; each is timed by its command.log.
+OTHER_TOOLS = {"logic", "flow"}
+
 AT_FDCWD = -100
 STATX_MTIME = 0x40
 STATX_BTIME = 0x800
@@ -120,7 +123,9 @@ def command_runs(folder):
 
 def read_point(folder, times):
     point = Point(folder.name)
-    if (folder / "command.log").exists():
+    if (folder / "command.log").exists() and folder.parent.name in OTHER_TOOLS:
+        logs = [folder / "command.log"]
+    elif (folder / "command.log").exists():
         logs = command_runs(folder)
         if not logs:
             point.problems.append(f"{folder}: the command left no ngspice run")

@@ -56,6 +56,19 @@ def test_command_runs_count_their_ngspice_runs_not_the_command():
     assert reenroll.seconds == pytest.approx(390)
 
 
+def test_commands_of_other_tools_are_timed_by_their_own_log(tmp_path):
+    times = {}
+    for bench, start, end in (("logic", 10.0, 12.5), ("flow", 20.0, 160.0)):
+        folder = tmp_path / "spec" / bench / "tt"
+        folder.mkdir(parents=True)
+        (folder / "command.log").write_text("figure = 0\n")
+        times[(folder / "command.log").resolve()] = (start, end)
+    found = {bench.name: bench for bench in cpu_table.read_benches(tmp_path, lambda path: times[Path(path).resolve()])}
+    assert found["logic"].seconds == pytest.approx(2.5)
+    assert found["flow"].seconds == pytest.approx(140.0)
+    assert found["flow"].simulations == 0
+
+
 def test_largest_run_in_both_orders():
     found = benches("good")
     assert found["resolve"].points[0].seconds == pytest.approx(120)

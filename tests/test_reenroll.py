@@ -1,7 +1,11 @@
+from pathlib import Path
+
 import numpy as np
 import pytest
 
-from puf.reenroll import complement_ic, deck, differing, ignored_initial_state
+from puf.reenroll import complement_ic, deck, differing, from_rest, ignored_initial_state
+
+ROOT = Path(__file__).resolve().parent.parent
 
 
 def test_complement_stores_the_opposite_bit():
@@ -43,3 +47,17 @@ def test_dropped_initial_condition_fails(tmp_path):
     assert "xarr.xr0_xc0_q" in ignored_initial_state("complement", tmp_path)
     (tmp_path / "run.log").write_text("Note: Simulation executed from .control section\n")
     assert ignored_initial_state("complement", tmp_path) is None
+
+
+def test_from_rest_starts_the_shared_transient_with_uic():
+    control = (ROOT / "benches" / "include" / "drawn_tran.spi").read_text()
+    text = from_rest(control)
+    assert text.count("tran 5n {$stop_time} 0 10n uic\n") == 1
+    assert text.replace("tran 5n {$stop_time} 0 10n uic\n", "tran 5n {$stop_time}\n") == control
+
+
+@pytest.mark.parametrize("control", ["resume\n", "tran 5n {$stop_time}\ntran 5n {$stop_time}\n",
+                                     "tran 5n {$stop_time} 0 10n uic\n"])
+def test_from_rest_needs_the_transient_line_once(control):
+    with pytest.raises(ValueError, match="once"):
+        from_rest(control)

@@ -464,3 +464,18 @@ work tree of 2026-12-24, two runs at once beside two to four other runs:
 Two bisection steps would save about 30 s and coarsen every bracket by half;
 two noise cells about 38 s. Neither was taken, since the first widens the model's
 own law and the second halves the sample behind every sigma.
+
+### The reenroll bench's 3-minute budget
+
+The reenroll bench ran three enrollments of the extracted array one after the
+other (fresh, from the complement, after a reset in the ramp), 288 s a run on
+average and 354 s at most in the CI run on a clean clone of 719acbc. Each
+enrollment began with an operating point at t = 0 that needed gmin stepping.
+
+1. Each transient now starts from rest (`uic`, steps of up to 10 ns), as the
+   model bench's enrollment does, and the complement run's .ic still sets Q and
+   QB at t = 0 (a 2 ns check on the complement deck printed Q at 0.08 V and QB
+   at 1.76 V in the first cells). One fresh enrollment at ss, sample 1, took
+   54 s of CPU against 128 s from the operating point, with the same 256
+   decisions and the split before the ramp within 0.45 mV (two ngspice runs
+   side by side, beside a CI run, work tree of 2026-12-24).
