@@ -227,4 +227,9 @@ identifiers are those of the review.
        row cpu_time says so.
      - The CPU tables and the total that `.ci/run` prints, under 50 minutes on
        8 cores on a clean clone: 2658 s on a clean clone of 719acbc, with
-       15,311 s measured in puf.toml against 15,291 s projected.
+       15,311 s measured in puf.toml against 15,291 s projected. With the logic
+       bench, the flow and the four faults, 3222 s on a clean clone of e5a56b1
+       (18,142 s measured against 15,804 s projected), over the target on a
+       slower day of the same machine (failure notes, The whole CI run); the
+       faults took 13 s and 9 s of it and the flow 149 s. The pending row
+       cpu_time says so.

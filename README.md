@@ -29,66 +29,84 @@ sequence from a 50 MHz clock.
 
 ## Results
 
-The figures below come from `.ci/run` on a clean clone of commit 719acbc on
-2026-12-24 (`signoff run signoff/puf.toml`, SIGNOFF OPEN, 22 of 29 items passed,
-every other item on the pending list). readout, rowread, standby, reenroll, the
-model and the drawn-array rows simulate the extracted array with the schematic
-periphery; resolve, uniqueness and bias run on the schematic array with the
-extracted line capacitances as wire loads. Samples are fixed mismatch seeds.
+The figures below come from `.ci/run` on a clean clone of commit e5a56b1 on
+2026-12-24 (`signoff run signoff/puf.toml`, SIGNOFF OPEN, 29 of 30 spec items
+and 3 of 3 faults passed, the loop gain row on the pending list as out of
+reach). readout, rowread, standby, reenroll, the model and the drawn-array rows
+simulate the extracted array with the schematic periphery; resolve, uniqueness
+and bias run on the schematic array with the extracted line capacitances as
+wire loads. Samples are fixed mismatch seeds. doc/datasheet.md has every row,
+from the same run.
 
 | Row | Limit | Worst | Corners and samples | Array | Status |
 |---|---|---|---|---|---|
 | Environmental flips, stretch | at most 3% | 0.78% | 5 corners x 8 | schematic | met |
 | Uniqueness | 42% to 58% | 49.2% | tt, 8 seeds | schematic | met |
 | Uniformity | 35% to 65% | 57.8% | 5 corners x 8 | schematic | met |
-| Noise flips, estimate | at most 3% | 0.76% | 5 corners x 8 | schematic | met |
-| Energy, one enrollment and 16 reads | at most 150 pJ | 133.9 pJ | tt x 2 | extracted | met, under the 135 pJ design target |
+| Noise flips, estimate from 1 Hz | at most 3% | 0.76% | 5 corners x 8 | schematic | met |
+| Energy, one enrollment and 16 reads | at most 150 pJ | 135.5 pJ | tt x 2 | extracted | met, 0.5 pJ over the 135 pJ design target |
 | Standby current, header and bias off | at most 10 nA | 2.06 nA | ff | extracted | met |
 | Row read, clock edge to valid word | at most 8 ns | 2.86 ns | ss | extracted | met |
 | Bitline split at the sense enable | at least 150 mV | 216 mV | every corner | extracted | met |
 | Whole macro, bits read wrong | 0 | 0 | 5 corners x 2 | extracted | met |
-| Model enrollment energy against the transistors | at most 20% | 7.9% | 5 corners x 2 | extracted | met |
+| Model enrollment energy against the transistors | at most 20% | 6.3% | 5 corners x 2 | extracted | met |
 | Environmental flips, drawn array | at most 5% | 0.78% | ss x 8 | extracted | met |
 | Uniformity and uniqueness, drawn array | as above | 55.9%, 50.3% | tt x 8 | extracted | met |
 | Enrollment after a reset in the ramp, bits that differ | 0 | 0 | ss, ff x 2 | extracted | met |
-| Precharge pair loop gain | at most 0.9 | 1.60 to 2.75 | 5 corners x 8 | schematic | missed, listed |
+| Sequencer bench around the model, failed checks | 0 | 0 | once | | met |
+| Sequencer reset test, unknown or late outputs | 0 | 0 | once | | met |
+| Sequencer flow, setup and hold slack with 5% derate | at least 0 ns | 5.35 ns, 0.100 ns | slow and fast | | met |
+| Sequencer flow, routing and DRC violations | 0 | 0 | once | | met |
+| Precharge pair loop gain | at most 0.9 | 1.60 to 2.75 | 5 corners x 8 | schematic | missed, out of reach |
 
-The standby figure was 6.84 nA until this run, most of it ngspice's default
-GMIN across the array's 2592 n-well junctions; the standby bench now lowers it
-as the array's leakage bench does (failure notes, Benches).
+The energy rose from 133.9 pJ (CI run on 719acbc) to 135.5 pJ when eq was made
+to end 20 cycles ahead of precharge. FTG now reaches the PCH edge within 0.1%
+of its final value on the extracted array (ftg_error_pct of the model bench's
+transistor enrollment, -0.03% to -0.09% at every corner, against -4.5% to
+-18% before), so the footers draw their full current from the start of
+precharge.
 
-The drawn array (doc/puf_array.png, doc/puf_cell.png) passes DRC, LVS and its
-leakage row in `signoff run signoff/array.toml` in the same CI run (SIGNOFF
-PASS). The cell is 7.68 x 6.35 um and the array with its dummy ring 138.2 x
-114.3 um.
+The drawn array (doc/puf_array.png, doc/puf_cell.png) passes DRC, LVS, its
+leakage row and its planted fault in `signoff run signoff/array.toml` in the
+same CI run (SIGNOFF PASS). The cell is 7.68 x 6.35 um and the array with its
+dummy ring 138.2 x 114.3 um.
 
-The whole of `.ci/run` took 2658 s on eight cores, under the 50-minute target:
-puf.toml ran six runs at a time for 2596 s of wall time. `.ci/run` prints a CPU
-table of each configuration after its run: the measured time of each bench's
-runs beside the runs times the projection a run in signoff/cpu_budget.tsv. No
-log records CPU time, so the measured figure adds up the wall time of each
-one-thread job, which single runs put within about 1% of their CPU time. In
-the run on 719acbc, with the projections it had then:
+The whole of `.ci/run` took 3222 s on eight cores, 3.7 minutes over the
+50-minute target: puf.toml ran six runs at a time for 3118 s of wall time. A
+clone of 719acbc took 2658 s in an earlier run of the same day, without the
+logic bench, the flow and the faults (together under 200 CPU seconds), and a
+clone of d83eb90 (these benches but for reenroll) took over 61 minutes on this
+machine an hour before. Each bench's runs took 10% to 32% longer than on
+719acbc, so the machine's speed moves the total by more than the target's
+margin. `.ci/run` prints a CPU table of each configuration after
+its run: the measured time of each bench's runs beside the runs times the
+projection a run in signoff/cpu_budget.tsv. No log records CPU time, so the
+measured figure adds up the wall time of each one-thread job, which single runs
+put within about 1% of their CPU time. In the run on e5a56b1:
 
 | Bench | Runs | ngspice runs | Measured s | Largest run s | Projected a run s | Projected s |
 |---|---|---|---|---|---|---|
-| resolve | 40 | 40 | 3923 | 118 | 100 | 4000 |
-| readout | 10 | 10 | 4954 | 576 | 450 | 4500 |
-| model | 10 | 30 | 2429 | 311 | 260 | 2600 |
-| reenroll | 4 | 12 | 1153 | 354 | 180 | 720 |
-| resolve_drawn | 16 | 16 | 1075 | 93 | 80 | 1280 |
-| rowread | 5 | 5 | 682 | 210 | 180 | 900 |
-| uniqueness_drawn | 1 | 8 | 505 | 505 | 640 | 640 |
-| uniqueness | 1 | 8 | 451 | 451 | 480 | 480 |
-| standby | 1 | 1 | 117 | 117 | 150 | 150 |
-| bias, seqcheck | 6 | 6 | 22 | 7 | 3, 6 | 21 |
-| total | 94 | 136 | 15311 | | | 15291 |
+| readout | 10 | 10 | 5897 | 705 | 500 | 5000 |
+| resolve | 40 | 40 | 5123 | 158 | 100 | 4000 |
+| model | 10 | 30 | 2937 | 354 | 250 | 2500 |
+| resolve_drawn | 16 | 16 | 1207 | 103 | 80 | 1280 |
+| rowread | 5 | 5 | 823 | 250 | 180 | 900 |
+| reenroll | 4 | 12 | 688 | 181 | 170 | 680 |
+| uniqueness | 1 | 8 | 596 | 596 | 480 | 480 |
+| uniqueness_drawn | 1 | 8 | 555 | 555 | 640 | 640 |
+| flow | 1 | 0 | 149 | 149 | 150 | 150 |
+| standby | 1 | 1 | 144 | 144 | 150 | 150 |
+| bias, seqcheck, logic | 7 | 6 | 25 | 9 | 3, 6, 3 | 24 |
+| total | 96 | 136 | 18142 | | | 15804 |
 
-The readout (495 s a run against the plan's 240 s), the model bench (243 s
-against 180 s) and reenroll (288 s against 180 s) run over their budgets, and
-the pending row cpu_time lists them; signoff/cpu_budget.tsv now holds their
-measured figures. The note CPU time of one run of each bench in
-doc/failures.md records where the time goes and what was tried.
+The faults add 13 s in puf.toml (the bias bench at five corners twice and the
+logic bench once) and 9 s in array.toml (the layout redrawn and LVS). The
+readout (590 s a run against the plan's 240 s) and the model bench (294 s
+against 180 s) run over their budgets after three recorded attempts each, and
+the pending row cpu_time lists them. The reenroll bench now starts its
+transients from rest and took 172 s a run, within its plan's 180 s. The note
+CPU time of one run of each bench in doc/failures.md records where the time
+goes and what was tried.
 
 Recorded runs outside CI:
 
@@ -100,6 +118,13 @@ Recorded runs outside CI:
 - `make noise-check` (doc/noise_check.md), below.
 - `make model-check` (doc/model_check.md) and `make model-enrollments`
   (doc/model_enrollments.md), in the section Model.
+- `make noise-band RUN=folder` (doc/noise_band.md): the noise estimate with its
+  band taken down to one cycle a year, from the resolve runs of a sign-off
+  folder.
+- `make datasheet-plots RUN=folder` (doc/plots/) and
+  `scripts/datasheet_table.py` (the table of doc/datasheet.md), from a
+  sign-off folder.
+- `make flow`: the sequencer's flow bench into build/flow.
 
 The noise-flip estimate follows each cell's own decision. A three-step
 bisection from 0.3 nA brackets the constant differential current at Q and QB
@@ -113,7 +138,10 @@ than the pair, and the post script refuses one that is not. The estimate assumes
 that the noise keeps its balanced-point density through precharge, that every
 cell has the sampled mean density, that the response is linear up to 40 mV of
 separation, and that the balancing current is uniform in its bracket. Cells that
-no step reversed give a bound, and 1/f noise below 1 Hz is left out. It is an
+no step reversed give a bound, and 1/f noise below 1 Hz is left out here.
+Taken down to one cycle a year, from each sampled cell's own low-frequency
+slope, the worst figure is 0.79% against 0.76% (doc/noise_band.md, on the
+resolve runs of the CI runs on 719acbc and e5a56b1, which agree). It is an
 estimate from .noise, since ngspice has no periodic noise analysis and its
 devices are silent in transient. A count under seeded transient noise
 (the two steps of `make noise-check`, work tree of 2026-12-23, ff, two samples
@@ -266,6 +294,23 @@ figures above are from those runs. The two circuit faults sit in the bias block
 because its bench takes a few seconds a run. A header fault (one periphery
 switch with its body on VDDP) gave 479 uA on the standby bench at ff, but costs
 3.8 CPU minutes a rerun, so it was left out of CI.
+
+## Release run
+
+`signoff run --release` was run on each configuration in the work tree of
+e5a56b1 on 2026-12-24, six runs at a time (puf.toml 3070 s of wall time). The
+last lines were:
+
+```
+SIGNOFF PASS array: 6 passed; not applicable: lef, rebuilt, goals
+SIGNOFF OPEN puf (not signed off): 2 passed; open: spec; not applicable: logic, liberty, arcs, reference, rebuilt, goals
+```
+
+In puf.toml, 29 of 30 spec items and the three faults passed, and the lock
+matched. What holds the macro back from a release is the precharge_loop_gain
+row: 1.60 to 2.75 against at most 0.9, out of reach after three recorded
+attempts (doc/loop_gain/), and so still open. The remaining pending row,
+cpu_time, concerns CI's run time and not the macro.
 
 ## Getting started
 

@@ -87,10 +87,18 @@ does not depend on the last one.
 | Bias current | 1 uA into ibias |
 | Row word load | 20 fF a bit |
 
-The sign-off corners are tt (1.8 V, 25 C), ss (1.6 V, -20 C), ff (1.95 V, 85
-C), sf and fs (the crossings of supply and temperature named in
-signoff/puf.limits.toml). Environmental flips are taken against the same die at
-1.8 V and 25 C.
+| Corner | Process | Supply | Temperature | Wiring |
+|---|---|---|---|---|
+| tt | typical | 1.8 V | 25 C | typical |
+| ss | slow | 1.6 V | -20 C | high R and C |
+| ff | fast | 1.95 V | 85 C | low R and C |
+| sf | slow NMOS, fast PMOS | 1.6 V | -20 C | typical |
+| fs | fast NMOS, slow PMOS | 1.95 V | 85 C | typical |
+
+Every corner runs with the 1 uA bias and the 20 ns clock. Environmental flips
+are taken against the same die at 1.8 V and 25 C. The recorded crossings
+(doc/crossings.md) add slow and cold at both supplies and fast and hot at
+1.6 V.
 
 ## Figures
 
@@ -115,10 +123,10 @@ against the noise current referred to the same injection. It is integrated
 from 1 Hz. The same estimate with the band taken down to one cycle a year
 (3.17e-8 Hz), since an enrollment and a later read-out can lie that far apart,
 is 0.789% at worst (tt, sample 4), against 0.763% from 1 Hz, on the resolve runs
-of the CI run on a clean clone of 719acbc (doc/noise_band.md, `make noise-band`).
+of the CI run on a clean clone of e5a56b1 (doc/noise_band.md, `make noise-band`).
 
 <!-- BEGIN TABLE: written by scripts/datasheet_table.py, do not edit by hand -->
-Figures of the CI run on a clean clone of 719acbc (2026-12-24).
+Figures of the CI run on a clean clone of e5a56b1 (2026-12-24).
 
 | Row | Limit | Worst | At | Corners x samples | Source | Status |
 |---|---|---|---|---|---|---|
@@ -128,20 +136,20 @@ Figures of the CI run on a clean clone of 719acbc (2026-12-24).
 | Uniformity, fraction of ones of each seed | 35 to 65 % | 57.81 % | tt sample 8 | tt, ss, ff, sf, fs x 8 | schematic array | met |
 | Noise flip probability per readout, estimate from .noise against each split | at most 3 % | 0.7629 % | tt sample 4 | tt, ss, ff, sf, fs x 8 | schematic array | met |
 | Row read, clock edge to valid word, extracted array | at most 8 ns | 2.865 ns | ss | ss | extracted array | met |
-| Energy of one enrollment and a 16-row read-out, macro supply | at most 150 pJ | 133.9 pJ | tt sample 2 | tt x 2 | extracted array | met |
+| Energy of one enrollment and a 16-row read-out, macro supply | at most 150 pJ | 135.5 pJ | tt sample 2 | tt x 2 | extracted array | met |
 | Standby current, header and bias off, extracted array | at most 10 nA | 2.062 nA | ff | ff | extracted array | met |
 | Whole macro: words read equal the resolved cells, typical | at most 0 | 0 | tt sample 1 | tt x 2 | extracted array | met |
 | Whole macro: words read equal the resolved cells, every corner | at most 0 | 0 | tt sample 1 | tt, ss, ff, sf, fs x 2 | extracted array | met |
-| Model enrollment energy against the transistors | at most 20 % | 7.89 % | ff sample 1 | tt, ss, ff, sf, fs x 2 | model against the extracted array | met |
-| Sequencer bench around the model, failures | at most 0 | not measured | | | RTL and model | open |
-| Sequencer reset test in Icarus, unknown outputs | at most 0 | not measured | | | RTL and model | open |
-| Sequencer flow, worst setup slack at slow and fast with 5% derate | at least 0 ns | not measured | | | routed sequencer | open |
-| Sequencer flow, worst hold slack at slow and fast with 5% derate | at least 0 ns | not measured | | | routed sequencer | open |
-| Sequencer flow, routing and DRC violations | at most 0 | not measured | | | routed sequencer | open |
-| Sequencer flow, derate applied to cells and nets | at least 5 % | not measured | | | routed sequencer | open |
+| Model enrollment energy against the transistors | at most 20 % | 6.345 % | sf sample 1 | tt, ss, ff, sf, fs x 2 | model against the extracted array | met |
+| Sequencer bench around the model, failures | at most 0 | 0 | tt | tt | RTL and model | met |
+| Sequencer reset test in Icarus, unknown outputs | at most 0 | 0 | tt | tt | RTL and model | met |
+| Sequencer flow, worst setup slack at slow and fast with 5% derate | at least 0 ns | 5.346 ns | tt | tt | routed sequencer | met |
+| Sequencer flow, worst hold slack at slow and fast with 5% derate | at least 0 ns | 0.0999 ns | tt | tt | routed sequencer | met |
+| Sequencer flow, routing and DRC violations | at most 0 | 0 | tt | tt | routed sequencer | met |
+| Sequencer flow, derate applied to cells and nets | at least 5 % | 5 % | tt | tt | routed sequencer | met |
 | Least V(G) of the array at the end of precharge | at least 0.15 V | 0.1869 V | ss sample 2 | tt, ss, ff, sf, fs x 8 | schematic array | met |
 | Cell supply at the end of precharge | -0.05 to 0.05 V | 8.941e-05 V | fs sample 6 | tt, ss, ff, sf, fs x 8 | schematic array | met |
-| Footer gate error at the precharge edge against its final value | -1 to 1 % | -0.2675 % | ss sample 3 | tt, ss, ff, sf, fs x 8 | schematic array | met |
+| Footer gate error at the precharge edge against its final value | -1 to 1 % | -0.2665 % | ss sample 3 | tt, ss, ff, sf, fs x 8 | schematic array | met |
 | Loop gain of the precharge pair at its balanced point | at most 0.9 | 2.753 | tt sample 2 | tt, ss, ff, sf, fs x 8 | schematic array | missed |
 | Environmental flips on the drawn array, FHD against 1.8 V and 25 C, every seed | at most 5 % | 0.7812 % | ss sample 2 | ss x 8 | extracted array | met |
 | Uniformity on the drawn array, fraction of ones of each seed | 35 to 65 % | 55.86 % | tt sample 4 | tt x 8 | extracted array | met |
@@ -151,7 +159,7 @@ Figures of the CI run on a clean clone of 719acbc (2026-12-24).
 | Co-simulated sequencer, edges out of place | at most 0 | 0 | tt | tt | RTL in ngspice | met |
 | Bias block, VDD current with FTG pulled to VDD (latch and read) | -10 to 1000 nA | -0.1286 nA | sf | tt, ss, ff, sf, fs | schematic block | met |
 | Bias block, current into the open IBIAS pin in the off state | -1 to 1 nA | 0.002917 nA | ff | tt, ss, ff, sf, fs | schematic block | met |
-| Cell footer current in the bias state, mean of the 256 footers with drains at 0.5 V | 90 to 110 nA | not measured | | | schematic block | open |
+| Cell footer current in the bias state, mean of the 256 footers with drains at 0.5 V | 90 to 110 nA | 95.49 nA | ss | tt, ss, ff, sf, fs | schematic block | met |
 | Bitline split at the sense enable, least over both reads and every column | at least 150 mV | 215.6 mV | fs | tt, ss, ff, sf, fs | extracted array | met |
 | Array current from VDD in standby: VDDC, FTG, PCH, word lines and bitlines at VSS | -0.01 to 1 nA | -0.002369 nA | ss | tt, ss, ff, sf, fs | extracted array | met |
 <!-- END TABLE -->
@@ -159,14 +167,20 @@ Figures of the CI run on a clean clone of 719acbc (2026-12-24).
 The precharge pair's loop gain is above the plan's 0.9 in this kit, because the
 PMOS subthreshold slope factor exceeds the NMOS one, so the pair regenerates
 and each cell decides during precharge from the symmetric start that eq gives
-it. Three device choices were tried (the design failures, Cell). The row stays
-unmet and out of reach, and the re-enrollment rows show that eq, not the loop
+it. Three device choices were tried, each recorded in doc/loop_gain/ and in
+the design failures (Cell). The row stays unmet and out of reach, and the re-enrollment rows show that eq, not the loop
 gain, makes an enrollment forget the last.
+
+## Release status
+
+`signoff run --release` on the work tree of e5a56b1 ended with SIGNOFF PASS for
+the drawn array and SIGNOFF OPEN for the macro. Every row is met except the
+precharge pair's loop gain, which stays open as out of reach.
 
 ## Plots
 
 Each plot is made by `make datasheet-plots RUN=folder` (scripts/datasheet_plots.py)
-from the sign-off folder of the CI run on a clean clone of 719acbc (2026-12-24),
+from the sign-off folder of the CI run on a clean clone of e5a56b1 (2026-12-24),
 except the last two.
 
 - Each cell's balancing current against its noise sigma, every cell of the

@@ -479,3 +479,20 @@ enrollment began with an operating point at t = 0 that needed gmin stepping.
    54 s of CPU against 128 s from the operating point, with the same 256
    decisions and the split before the ramp within 0.45 mV (two ngspice runs
    side by side, beside a CI run, work tree of 2026-12-24).
+
+   In the CI run on a clean clone of e5a56b1 the bench took 172 s a run on
+   average and 181 s at most, with 0 errors in every sample, against 288 s and
+   354 s on 719acbc. It now meets its plan's 180 s.
+
+### The whole CI run
+
+`.ci/run` took 3222 s on a clean clone of e5a56b1, over its 50-minute target,
+where the same benches (reenroll aside) took 2658 s on a clone of 719acbc in an earlier run of the same day.
+Every bench's runs took 10% to 32% longer per run (resolve 128 s against 98 s,
+readout 590 s against 495 s), with the benches themselves unchanged but for the
+end of eq, which moves no bench's run time by that much. A clone of d83eb90 on
+the same machine an hour before took over 61 minutes, with two to three
+extra ngspice runs of ours beside it for part of the time. The machine's speed
+thus moves the total by more than the target's margin. The readout and the
+model bench, a third of the CPU time, stay over their budgets after three
+attempts each.

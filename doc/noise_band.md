@@ -78,6 +78,9 @@ commit 719acbc (2026-12-24), read on the work tree of 2026-12-24:
 make noise-band RUN=/tmp/ciclone/main/build/signoff/puf
 ```
 
+The same command on the folder of the CI run on a clean clone of e5a56b1
+(2026-12-24) gave the same table to every digit shown above.
+
 This runs `python3 scripts/noise_band.py --run FOLDER`, which takes every
 resolve run that the folder's noise_flips row lists and prints a line a run and
 the worst of each corner. It took about 2 minutes on one core. For each run it
