@@ -484,6 +484,17 @@ enrollment began with an operating point at t = 0 that needed gmin stepping.
    average and 181 s at most, with 0 errors in every sample, against 288 s and
    354 s on 719acbc. It now meets its plan's 180 s.
 
+### The first CI run with the sequencer benches
+
+The CI run on a clean clone of d83eb90 ended in failure after 61 minutes, for
+two reasons. The loop gain row's out_of_reach held its three attempts as text,
+where signoff takes each entry as the path of a record file. Fix: the records
+are doc/loop_gain/attempt_1.md to attempt_3.md. scripts/cpu_table.py also
+refused the logic and flow commands, which start no ngspice run. Fix: those two
+benches are timed by their own command.log, and every other command still
+fails if it leaves no ngspice run. Both were fixed in e5a56b1, whose clean-clone
+run passed.
+
 ### The whole CI run
 
 `.ci/run` took 3222 s on a clean clone of e5a56b1, over its 50-minute target,
