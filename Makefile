@@ -12,7 +12,7 @@ MEMORY_JOBS := $(shell awk '/MemAvailable/ {jobs = int($$2 / 1048576 / 3) - 1; p
 CORES := $(shell nproc)
 SIGNOFF_JOBS ?= $(shell echo $$(( $(MEMORY_JOBS) < $(CORES) ? $(MEMORY_JOBS) : $(CORES) )))
 
-.PHONY: all setup check rtl layout pictures test logic pytest signoff pending crossings extracted-corners noise-check enroll model-params model-check model-enrollments clean
+.PHONY: all setup check rtl layout pictures test logic pytest signoff pending crossings extracted-corners screening normal-mode noise-check enroll model-params model-check model-enrollments clean
 
 all: rtl
 
@@ -62,11 +62,14 @@ else
 	python3 scripts/enroll.py --bench $< --params $(PARAMS) --seed $(SEED)
 endif
 
-# The committed default parameter file comes from the model bench's tt sample 1.
+# The committed parameter files come from the model bench: the default from tt sample 1,
+# and the noisy die of the logic bench from fs sample 2.
 model-params: rtl layout
-	signoff sim signoff/puf.toml model --corner tt --samples 2 -j 2 --out build/model_params
+	signoff sim signoff/puf.toml model --corner tt,fs --samples 2 -j 4 --out build/model_params
 	{ echo "# Copied by make model-params from the model bench's run at tt, sample 1."; \
 	  cat build/model_params/spec/model/tt_sample_1/model_params.txt; } > model/params_tt_seed1.txt
+	{ echo "# Copied by make model-params from the model bench's run at fs, sample 2."; \
+	  cat build/model_params/spec/model/fs_sample_2/model_params.txt; } > model/params_fs_seed2.txt
 
 model-check: rtl layout
 	scripts/run_model_check.sh $(RUNS) $(if $(RUN_NAME),"$(RUN_NAME)")
@@ -114,6 +117,14 @@ crossings: rtl layout
 
 extracted-corners: layout
 	scripts/run_extracted_corners.sh
+
+# The screening record over every corner's process and eight seeds (doc/screening.md).
+screening: rtl layout
+	scripts/run_screening.sh
+
+# The resolve bench at tt with and without the screening devices (doc/normal_mode.md).
+normal-mode: rtl layout
+	scripts/run_normal_mode_check.sh
 
 noise-check:
 	signoff sim signoff/puf.toml resolve --corner ff --samples 2 -j 2 --out build/noise_check/resolve

@@ -25,7 +25,7 @@ xbias ibias bias_en foot_on ftg vdd 0 puf_bias
 .include benches/include/footer_load.spi
 .include benches/include/wire_loads.spi
 xwa 0 ftg 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 puf_array_wires
-xwp 0 ftg 0 0 0 0 0 0 0 puf_periphery_wires
+xwp 0 ftg 0 0 0 0 0 0 0 0 0 0 0 puf_periphery_wires
 
 .tran 5n 5u
 

@@ -6,6 +6,28 @@
 .include benches/include/puf_seq_cosim.spi
 .include benches/include/wire_loads.spi
 
+* MACRO
+* First in the netlist: ngspice draws mismatch in netlist order, so the array's draw
+* never moves with a change to the bench or the periphery.
+xm clk wake bias_en eq hold_bl hold_blb pch step0 step1 step2 step3 step4 step5 step6 step7 foot_on rd_en a0 a1 a2 a3 standby ibias
++ word0 word1 word2 word3 word4 word5 word6 word7 word8 word9 word10 word11 word12 word13 word14 word15 vdd 0 puf_macro
+cload0 word0 0 20f
+cload1 word1 0 20f
+cload2 word2 0 20f
+cload3 word3 0 20f
+cload4 word4 0 20f
+cload5 word5 0 20f
+cload6 word6 0 20f
+cload7 word7 0 20f
+cload8 word8 0 20f
+cload9 word9 0 20f
+cload10 word10 0 20f
+cload11 word11 0 20f
+cload12 word12 0 20f
+cload13 word13 0 20f
+cload14 word14 0 20f
+cload15 word15 0 20f
+
 * SUPPLIES
 * Only vdd feeds the macro; the sequencer, its buffers and the bench drivers have
 * supplies of their own, so the energy figure is the macro's alone.
@@ -48,32 +70,12 @@ xrow2 row2_src 0 0 vdrive vdrive row2 sky130_fd_sc_hd__buf_2
 xrow3 row3_src 0 0 vdrive vdrive row3 sky130_fd_sc_hd__buf_2
 
 * SEQUENCER
-xseq clk rst_n enroll row0 row1 row2 row3
+xseq clk rst_n enroll row0 row1 row2 row3 0 0
 + wake bias_en eq pch step0 step1 step2 step3 step4 step5 step6 step7
-+ foot_on rd_en a0 a1 a2 a3 done standby vddl 0 puf_seq_drv
-
-* MACRO
-xm clk wake bias_en eq pch step0 step1 step2 step3 step4 step5 step6 step7 foot_on rd_en a0 a1 a2 a3 standby ibias
-+ word0 word1 word2 word3 word4 word5 word6 word7 word8 word9 word10 word11 word12 word13 word14 word15 vdd 0 puf_macro
-cload0 word0 0 20f
-cload1 word1 0 20f
-cload2 word2 0 20f
-cload3 word3 0 20f
-cload4 word4 0 20f
-cload5 word5 0 20f
-cload6 word6 0 20f
-cload7 word7 0 20f
-cload8 word8 0 20f
-cload9 word9 0 20f
-cload10 word10 0 20f
-cload11 word11 0 20f
-cload12 word12 0 20f
-cload13 word13 0 20f
-cload14 word14 0 20f
-cload15 word15 0 20f
++ foot_on rd_en a0 a1 a2 a3 done standby hold_bl hold_blb vddl 0 puf_seq_drv
 
 * WIRE LOADS
-xwp xm.pch xm.ftg xm.vddc xm.vddp xm.xpre.pg xm.xpre.clr xm.xdec.rd xm.xdec.eqb 0 puf_periphery_wires
+xwp xm.pch xm.ftg xm.vddc xm.vddp xm.xpre.pg xm.xpre.clr_bl xm.xpre.clr_blb xm.xpre.keep_bl xm.xpre.keep_blb xm.xdec.rd xm.xdec.eqb xm.wll 0 puf_periphery_wires
 xws xm.sae 0 puf_sense_wires
 
 .csparam tclk_now = {tclk}

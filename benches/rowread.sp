@@ -3,6 +3,12 @@
 .include cells/puf_array.spice
 .include cells/puf_macro.spice
 
+* MACRO
+* Controls in port order: wake, bias_en, eq, hold_bl, hold_blb, pch_en, step0 to step7, foot_on, rd_en,
+* a0 to a3, standby.
+xm clk high low low low low low high high high high high high high high high rd_en a0 a1 high low low ibias
++ dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9 dout10 dout11 dout12 dout13 dout14 dout15 vdd 0 puf_macro
+
 * SUPPLIES
 * Only vdd feeds the macro. VDDP comes through the header's periphery switch and
 * FTG from the bias block, as in the read phase of an enrollment.
@@ -33,14 +39,9 @@ xba1 a1_src 0 0 vddl vddl a1 sky130_fd_sc_hd__buf_2
 xbhigh high_src 0 0 vddl vddl high sky130_fd_sc_hd__buf_2
 xblow low_src 0 0 vddl vddl low sky130_fd_sc_hd__buf_2
 
-* MACRO
-* Controls in port order: wake, bias_en, eq, pch_en, step0 to step7, foot_on, rd_en, a0 to a3, standby.
-xm clk high low low low high high high high high high high high high rd_en a0 a1 high low low ibias
-+ dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9 dout10 dout11 dout12 dout13 dout14 dout15 vdd 0 puf_macro
-
 * WIRE LOADS
 .include benches/include/wire_loads.spi
-xwp xm.pch xm.ftg xm.vddc xm.vddp xm.xpre.pg xm.xpre.clr xm.xdec.rd xm.xdec.eqb 0 puf_periphery_wires
+xwp xm.pch xm.ftg xm.vddc xm.vddp xm.xpre.pg xm.xpre.clr_bl xm.xpre.clr_blb xm.xpre.keep_bl xm.xpre.keep_blb xm.xdec.rd xm.xdec.eqb xm.wll 0 puf_periphery_wires
 xws xm.sae 0 puf_sense_wires
 
 * OUTPUT LOADS

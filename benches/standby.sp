@@ -4,6 +4,26 @@
 .include cells/puf_macro.spice
 .include benches/include/wire_loads.spi
 
+* MACRO
+xm clk low low low low low low low low low low low low low low low low low low low low standby ibias
++ word0 word1 word2 word3 word4 word5 word6 word7 word8 word9 word10 word11 word12 word13 word14 word15 vdd 0 puf_macro
+cload0 word0 0 20f
+cload1 word1 0 20f
+cload2 word2 0 20f
+cload3 word3 0 20f
+cload4 word4 0 20f
+cload5 word5 0 20f
+cload6 word6 0 20f
+cload7 word7 0 20f
+cload8 word8 0 20f
+cload9 word9 0 20f
+cload10 word10 0 20f
+cload11 word11 0 20f
+cload12 word12 0 20f
+cload13 word13 0 20f
+cload14 word14 0 20f
+cload15 word15 0 20f
+
 * SUPPLIES
 * vdd ramps up in 100 ns and feeds only the macro and the output branch of the bias
 * mirror. The sequencer's outputs sit at their reset levels (standby high, every
@@ -24,28 +44,8 @@ xblow low_src 0 0 vddl vddl low sky130_fd_sc_hd__buf_2
 xbhigh vddl 0 0 vddl vddl standby sky130_fd_sc_hd__buf_2
 xbclk low_src 0 0 vddl vddl clk sky130_fd_sc_hd__buf_2
 
-* MACRO
-xm clk low low low low low low low low low low low low low low low low low low standby ibias
-+ word0 word1 word2 word3 word4 word5 word6 word7 word8 word9 word10 word11 word12 word13 word14 word15 vdd 0 puf_macro
-cload0 word0 0 20f
-cload1 word1 0 20f
-cload2 word2 0 20f
-cload3 word3 0 20f
-cload4 word4 0 20f
-cload5 word5 0 20f
-cload6 word6 0 20f
-cload7 word7 0 20f
-cload8 word8 0 20f
-cload9 word9 0 20f
-cload10 word10 0 20f
-cload11 word11 0 20f
-cload12 word12 0 20f
-cload13 word13 0 20f
-cload14 word14 0 20f
-cload15 word15 0 20f
-
 * WIRE LOADS
-xwp xm.pch xm.ftg xm.vddc xm.vddp xm.xpre.pg xm.xpre.clr xm.xdec.rd xm.xdec.eqb 0 puf_periphery_wires
+xwp xm.pch xm.ftg xm.vddc xm.vddp xm.xpre.pg xm.xpre.clr_bl xm.xpre.clr_blb xm.xpre.keep_bl xm.xpre.keep_blb xm.xdec.rd xm.xdec.eqb xm.wll 0 puf_periphery_wires
 xws xm.sae 0 puf_sense_wires
 
 * GMIN

@@ -1,4 +1,4 @@
-.subckt puf_decoder A0 A1 A2 A3 RD_EN CLK EQ WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 VDDP VSS
+.subckt puf_decoder A0 A1 A2 A3 RD_EN CLK EQ WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 WLL VDDP VSS
 
 * ADDRESS COMPLEMENTS
 xpa0 a0b a0 vddp vddp sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ not timed, settles while CLK is low
@@ -86,7 +86,7 @@ xpw0 wl0 s0 vddp vddp sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.5
 * sixteen lines draw about a third less charge; the cells still empty within a few cycles.
 xnwu0 vddp eq wl0 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ equalise only, tens of ns
 xnw0 wl0 s0 nw0 vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ word line falls within 1 ns
-xnwe0 nw0 eqb vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ series with xnw
+xnwe0 nw0 eqb wll vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ series with xnw, ends on the tilt rail
 
 * ROW 1
 xps1 s1 pl1 vddp vddp sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ small, only the NMOS stack is timed
@@ -98,7 +98,7 @@ xns1 nsh1 pl1 vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=
 xpw1 wl1 s1 vddp vddp sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 32 access gates and the wire within 1.2 ns at ss
 xnwu1 vddp eq wl1 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ equalise only, tens of ns
 xnw1 wl1 s1 nw1 vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ word line falls within 1 ns
-xnwe1 nw1 eqb vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ series with xnw
+xnwe1 nw1 eqb wll vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ series with xnw
 
 * ROW 2
 xps2 s2 pl2 vddp vddp sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ small, only the NMOS stack is timed
@@ -110,7 +110,7 @@ xns2 nsh2 pl2 vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=
 xpw2 wl2 s2 vddp vddp sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 32 access gates and the wire within 1.2 ns at ss
 xnwu2 vddp eq wl2 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ equalise only, tens of ns
 xnw2 wl2 s2 nw2 vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ word line falls within 1 ns
-xnwe2 nw2 eqb vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ series with xnw
+xnwe2 nw2 eqb wll vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ series with xnw
 
 * ROW 3
 xps3 s3 pl3 vddp vddp sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ small, only the NMOS stack is timed
@@ -122,7 +122,7 @@ xns3 nsh3 pl3 vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=
 xpw3 wl3 s3 vddp vddp sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 32 access gates and the wire within 1.2 ns at ss
 xnwu3 vddp eq wl3 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ equalise only, tens of ns
 xnw3 wl3 s3 nw3 vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ word line falls within 1 ns
-xnwe3 nw3 eqb vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ series with xnw
+xnwe3 nw3 eqb wll vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ series with xnw
 
 * ROW 4
 xps4 s4 pl0 vddp vddp sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ small, only the NMOS stack is timed
@@ -134,7 +134,7 @@ xns4 nsh4 pl0 vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=
 xpw4 wl4 s4 vddp vddp sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 32 access gates and the wire within 1.2 ns at ss
 xnwu4 vddp eq wl4 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ equalise only, tens of ns
 xnw4 wl4 s4 nw4 vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ word line falls within 1 ns
-xnwe4 nw4 eqb vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ series with xnw
+xnwe4 nw4 eqb wll vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ series with xnw
 
 * ROW 5
 xps5 s5 pl1 vddp vddp sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ small, only the NMOS stack is timed
@@ -146,7 +146,7 @@ xns5 nsh5 pl1 vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=
 xpw5 wl5 s5 vddp vddp sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 32 access gates and the wire within 1.2 ns at ss
 xnwu5 vddp eq wl5 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ equalise only, tens of ns
 xnw5 wl5 s5 nw5 vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ word line falls within 1 ns
-xnwe5 nw5 eqb vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ series with xnw
+xnwe5 nw5 eqb wll vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ series with xnw
 
 * ROW 6
 xps6 s6 pl2 vddp vddp sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ small, only the NMOS stack is timed
@@ -158,7 +158,7 @@ xns6 nsh6 pl2 vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=
 xpw6 wl6 s6 vddp vddp sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 32 access gates and the wire within 1.2 ns at ss
 xnwu6 vddp eq wl6 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ equalise only, tens of ns
 xnw6 wl6 s6 nw6 vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ word line falls within 1 ns
-xnwe6 nw6 eqb vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ series with xnw
+xnwe6 nw6 eqb wll vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ series with xnw
 
 * ROW 7
 xps7 s7 pl3 vddp vddp sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ small, only the NMOS stack is timed
@@ -170,7 +170,7 @@ xns7 nsh7 pl3 vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=
 xpw7 wl7 s7 vddp vddp sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 32 access gates and the wire within 1.2 ns at ss
 xnwu7 vddp eq wl7 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ equalise only, tens of ns
 xnw7 wl7 s7 nw7 vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ word line falls within 1 ns
-xnwe7 nw7 eqb vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ series with xnw
+xnwe7 nw7 eqb wll vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ series with xnw
 
 * ROW 8
 xps8 s8 pl0 vddp vddp sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ small, only the NMOS stack is timed
@@ -182,7 +182,7 @@ xns8 nsh8 pl0 vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=
 xpw8 wl8 s8 vddp vddp sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 32 access gates and the wire within 1.2 ns at ss
 xnwu8 vddp eq wl8 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ equalise only, tens of ns
 xnw8 wl8 s8 nw8 vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ word line falls within 1 ns
-xnwe8 nw8 eqb vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ series with xnw
+xnwe8 nw8 eqb wll vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ series with xnw
 
 * ROW 9
 xps9 s9 pl1 vddp vddp sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ small, only the NMOS stack is timed
@@ -194,7 +194,7 @@ xns9 nsh9 pl1 vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=
 xpw9 wl9 s9 vddp vddp sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 32 access gates and the wire within 1.2 ns at ss
 xnwu9 vddp eq wl9 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ equalise only, tens of ns
 xnw9 wl9 s9 nw9 vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ word line falls within 1 ns
-xnwe9 nw9 eqb vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ series with xnw
+xnwe9 nw9 eqb wll vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ series with xnw
 
 * ROW 10
 xps10 s10 pl2 vddp vddp sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ small, only the NMOS stack is timed
@@ -206,7 +206,7 @@ xns10 nsh10 pl2 vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 p
 xpw10 wl10 s10 vddp vddp sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 32 access gates and the wire within 1.2 ns at ss
 xnwu10 vddp eq wl10 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ equalise only, tens of ns
 xnw10 wl10 s10 nw10 vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ word line falls within 1 ns
-xnwe10 nw10 eqb vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ series with xnw
+xnwe10 nw10 eqb wll vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ series with xnw
 
 * ROW 11
 xps11 s11 pl3 vddp vddp sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ small, only the NMOS stack is timed
@@ -218,7 +218,7 @@ xns11 nsh11 pl3 vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 p
 xpw11 wl11 s11 vddp vddp sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 32 access gates and the wire within 1.2 ns at ss
 xnwu11 vddp eq wl11 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ equalise only, tens of ns
 xnw11 wl11 s11 nw11 vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ word line falls within 1 ns
-xnwe11 nw11 eqb vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ series with xnw
+xnwe11 nw11 eqb wll vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ series with xnw
 
 * ROW 12
 xps12 s12 pl0 vddp vddp sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ small, only the NMOS stack is timed
@@ -230,7 +230,7 @@ xns12 nsh12 pl0 vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 p
 xpw12 wl12 s12 vddp vddp sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 32 access gates and the wire within 1.2 ns at ss
 xnwu12 vddp eq wl12 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ equalise only, tens of ns
 xnw12 wl12 s12 nw12 vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ word line falls within 1 ns
-xnwe12 nw12 eqb vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ series with xnw
+xnwe12 nw12 eqb wll vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ series with xnw
 
 * ROW 13
 xps13 s13 pl1 vddp vddp sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ small, only the NMOS stack is timed
@@ -242,7 +242,7 @@ xns13 nsh13 pl1 vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 p
 xpw13 wl13 s13 vddp vddp sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 32 access gates and the wire within 1.2 ns at ss
 xnwu13 vddp eq wl13 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ equalise only, tens of ns
 xnw13 wl13 s13 nw13 vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ word line falls within 1 ns
-xnwe13 nw13 eqb vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ series with xnw
+xnwe13 nw13 eqb wll vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ series with xnw
 
 * ROW 14
 xps14 s14 pl2 vddp vddp sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ small, only the NMOS stack is timed
@@ -254,7 +254,7 @@ xns14 nsh14 pl2 vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 p
 xpw14 wl14 s14 vddp vddp sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 32 access gates and the wire within 1.2 ns at ss
 xnwu14 vddp eq wl14 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ equalise only, tens of ns
 xnw14 wl14 s14 nw14 vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ word line falls within 1 ns
-xnwe14 nw14 eqb vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ series with xnw
+xnwe14 nw14 eqb wll vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ series with xnw
 
 * ROW 15
 xps15 s15 pl3 vddp vddp sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ small, only the NMOS stack is timed
@@ -266,5 +266,5 @@ xns15 nsh15 pl3 vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 p
 xpw15 wl15 s15 vddp vddp sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 32 access gates and the wire within 1.2 ns at ss
 xnwu15 vddp eq wl15 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ equalise only, tens of ns
 xnw15 wl15 s15 nw15 vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ word line falls within 1 ns
-xnwe15 nw15 eqb vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ series with xnw
+xnwe15 nw15 eqb wll vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ series with xnw
 .ends

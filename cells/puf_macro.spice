@@ -1,17 +1,20 @@
-.subckt puf_macro CLK WAKE BIAS_EN EQ PCH_EN STEP0 STEP1 STEP2 STEP3 STEP4 STEP5 STEP6 STEP7 FOOT_ON RD_EN A0 A1 A2 A3 STANDBY IBIAS WORD0 WORD1 WORD2 WORD3 WORD4 WORD5 WORD6 WORD7 WORD8 WORD9 WORD10 WORD11 WORD12 WORD13 WORD14 WORD15 VDD VSS
+.subckt puf_macro CLK WAKE BIAS_EN EQ HOLD_BL HOLD_BLB PCH_EN STEP0 STEP1 STEP2 STEP3 STEP4 STEP5 STEP6 STEP7 FOOT_ON RD_EN A0 A1 A2 A3 STANDBY IBIAS WORD0 WORD1 WORD2 WORD3 WORD4 WORD5 WORD6 WORD7 WORD8 WORD9 WORD10 WORD11 WORD12 WORD13 WORD14 WORD15 VDD VSS
 
-* SUPPLY, BIAS AND PRECHARGE
+* ARRAY
+* First in the netlist: ngspice draws mismatch in netlist order, so no periphery
+* change moves a cell's draw.
+xarr pch ftg vddc wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 bl8 bl9 bl10 bl11 bl12 bl13 bl14 bl15 blb0 blb1 blb2 blb3 blb4 blb5 blb6 blb7 blb8 blb9 blb10 blb11 blb12 blb13 blb14 blb15 VDD VSS puf_array
+
+* SUPPLY, BIAS, PRECHARGE AND TILT
 xhdr WAKE STEP0 STEP1 STEP2 STEP3 STEP4 STEP5 STEP6 STEP7 vddc vddp VDD VSS puf_header
 xbias IBIAS BIAS_EN FOOT_ON ftg VDD VSS puf_bias
 xpch PCH_EN pch vddp VSS puf_pchdrv
-
-* ARRAY
-xarr pch ftg vddc wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 bl8 bl9 bl10 bl11 bl12 bl13 bl14 bl15 blb0 blb1 blb2 blb3 blb4 blb5 blb6 blb7 blb8 blb9 blb10 blb11 blb12 blb13 blb14 blb15 VDD VSS puf_array
+xtilt HOLD_BL HOLD_BLB ftg wll vddp VDD VSS puf_tilt
 
 * READ PATH
-xdec A0 A1 A2 A3 RD_EN wclk EQ wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 vddp VSS puf_decoder
-xpre CLK RD_EN EQ bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 bl8 bl9 bl10 bl11 bl12 bl13 bl14 bl15 blb0 blb1 blb2 blb3 blb4 blb5 blb6 blb7 blb8 blb9 blb10 blb11 blb12 blb13 blb14 blb15 vddp VSS puf_blpre
-xsclk CLK RD_EN EQ sae wclk vddp VSS puf_senseclk
+xdec A0 A1 A2 A3 RD_EN wclk EQ wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 wll vddp VSS puf_decoder
+xpre CLK RD_EN EQ HOLD_BL HOLD_BLB bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 bl8 bl9 bl10 bl11 bl12 bl13 bl14 bl15 blb0 blb1 blb2 blb3 blb4 blb5 blb6 blb7 blb8 blb9 blb10 blb11 blb12 blb13 blb14 blb15 vddp VSS puf_blpre
+xsclk CLK RD_EN EQ HOLD_BL HOLD_BLB sae wclk vddp VSS puf_senseclk
 xsa0 bl0 blb0 sae STANDBY WORD0 vddp VSS puf_sense
 xsa1 bl1 blb1 sae STANDBY WORD1 vddp VSS puf_sense
 xsa2 bl2 blb2 sae STANDBY WORD2 vddp VSS puf_sense

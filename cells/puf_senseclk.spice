@@ -1,14 +1,19 @@
-.subckt puf_senseclk CLK RD_EN EQ SAE WCLK VDDP VSS
+.subckt puf_senseclk CLK RD_EN EQ HOLD_BL HOLD_BLB SAE WCLK VDDP VSS
 
 * GATE
-* d0 = NOT(CLK AND RD_EN OR EQ). SAE also stays high while EQ empties the cells,
-* so the isolation devices are off and no sense latch pulls on the cleared bitlines.
-xpge pe eq vddp vddp sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ in series with the pair below
+* d0 = NOT(CLK AND RD_EN OR EQ OR HOLD_BL OR HOLD_BLB). SAE also stays high while EQ empties
+* the cells and while a tilt holds a bitline at VSS, so the isolation devices are off and no
+* sense latch pulls on a cleared bitline.
+xpge pe1 eq vddp vddp sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62 $ three in series with the pair below, d0 rises only as a read ends
+xpgh pe2 hold_bl pe1 vddp sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62 $ series with xpge
+xpghb pe hold_blb pe2 vddp sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62 $ series with xpge
 xpg d0 clk pe vddp sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ small, light load
 xpgr d0 rd_en pe vddp sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ small, light load
 xng d0 clk ng vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ small, light load
 xngr ng rd_en vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ small, light load
 xnge d0 eq vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ not timed
+xngh d0 hold_bl vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ not timed
+xnghb d0 hold_blb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ not timed
 
 * DELAY
 * Stages that fall as SAE rises have long NMOS, so the delay tracks the cell's read current.

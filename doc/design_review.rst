@@ -233,3 +233,78 @@ identifiers are those of the review.
        slower day of the same machine (failure notes, The whole CI run); the
        faults took 13 s and 9 s of it and the flow 149 s. The pending row
        cpu_time says so.
+   * - DR-20
+     - The tilt is a current sunk from one node, while the resolve bench's
+       bracket is a floating current from QB to Q; a sunk current is worth half
+       of itself in bracket units, so a window set in sunk current was off by
+       two.
+     - High
+     - Every tilt figure is in bracket units, I_TILT_eff = I_sunk / 2, with the
+       sunk current named as such. The window is 0.9 to 1.6 nA at 1.8 V and
+       25 C of every process corner.
+     - The tilt bench prints i_sunk_na and i_tilt_eff_na at every corner (rows
+       tilt_current and wll_settled); the screening bench prints the mask beside
+       the cells that the bisection brackets below I_TILT_eff; a model test
+       holds a cell at [0.6, 1.2] nA under a sunk 1.5 nA to the reversals of
+       0.75 nA.
+   * - DR-21
+     - The bisection stopped at 1.2 nA, below the tilt, so most cells had
+       HIGH = -1 and a model that took LOW for them reversed nearly every cell
+       under a tilt.
+     - High
+     - Four doubling steps from 0.3 nA (top 2.4 nA) in the resolve, drawn and
+       model benches; a cell above the top keeps HIGH = -1 and is never
+       reversed by a tilt inside it; a tilt above LOW of such a cell stops the
+       model with an error.
+     - Model tests (tests/test_model_tilt.py): LOW 2.4 nA, HIGH -1 under
+       1.6 nA is never reversed; LOW 1.2 nA, HIGH -1 under 1.5 nA stops the
+       model. The screening bench prints the mask size beside the bracketed
+       count.
+   * - DR-22
+     - In a tilt precharge the shared precharge gate kept both precharge
+       devices and the equaliser on against the held clear: BL at 0.1 to
+       0.4 V, the tilt current 16 to 250 times low, and about 2.4 mA through
+       the periphery switch.
+     - High
+     - puf_blpre has separate gates for the BL precharge, the BLB precharge
+       and the equaliser, and separate clears; the sequencer's hold_bl and
+       hold_blb hold the tilted side at VSS from the end of eq to the end of
+       precharge and the other side until the PCH rise, so that neither node
+       is charged through its access device before precharge. The sense clock
+       keeps SAE high while either hold is high, so no sense latch pulls on a
+       held bitline.
+     - The column bench at ss, 1.6 V, -20 C and ff, 1.95 V, 85 C: rows
+       tilt_held_bitline and tilt_free_bitline (each at most 5 mV), with the
+       VDD current and the tilt enrollment's extra energy printed.
+   * - DR-23
+     - A reference frozen from one noisy normal enrollment, and t taken from
+       eight seeds, do not bound the key's failure rate.
+     - High
+     - R is the agreed value of the two tilted enrollments at 1.8 V and
+       25 C; t follows from the binomial tail at the pooled error rate of kept
+       cells at the worst corner, measured on the screening record.
+     - `make screening` (doc/screening.md), and the t-sizing code
+       (puf/key_budget.py) with its tests on known tails.
+   * - DR-24
+     - ngspice draws mismatch in netlist order, and the decks placed periphery
+       devices ahead of the array, so every periphery change moved every
+       cell's draw.
+     - Medium
+     - Every deck, the macro and the decks that the command benches write put
+       the array first.
+     - tests/test_netlist_order.py reads every deck and include and the decks
+       of the model, uniqueness and reenroll benches, and fails on any device
+       ahead of the array.
+   * - DR-25
+     - Helper data not bound to the key make the extractor's fail flag an
+       oracle on R.
+     - High
+     - Key and check are hashes of R with M and S under distinct prefixes.
+     - Not built yet: the key extractor is on the pending list.
+   * - DR-26
+     - CI was at its time budget before the screening additions.
+     - Medium
+     - The whole-array screening at every corner is a recorded make target;
+       CI runs one screening at tt on two seeds; the projected CPU table
+       carries the new benches.
+     - The CPU tables and the total that `.ci/run` prints.

@@ -17,8 +17,8 @@ set_timing_derate -early -net_delay 0.95
 set_input_delay -clock clk -max 4.0 [get_ports {row_addr[*]}]
 set_input_delay -clock clk -min 2.0 [get_ports {row_addr[*]}]
 
-# enroll and rst_n are asynchronous and reach only their own two-stage synchronisers.
-set asynchronous_inputs [get_ports {enroll rst_n}]
+# enroll, tilt and rst_n are asynchronous and reach only their own two-stage synchronisers.
+set asynchronous_inputs [get_ports {enroll tilt[*] rst_n}]
 set_input_delay -clock clk 0.0 $asynchronous_inputs
 set_false_path -from $asynchronous_inputs
 
@@ -37,7 +37,7 @@ set_output_delay -clock clk -min 0.0 $read_outputs
 # The other controls leave on the rising edge. The analog blocks act on them over
 # whole cycles, and holding them to half a cycle keeps their edges clear of the
 # falling edge, where the read controls move.
-set phase_outputs [get_ports {wake bias_en eq pch step[*] foot_on standby}]
+set phase_outputs [get_ports {wake bias_en eq pch step[*] foot_on standby hold_bl hold_blb}]
 set_output_delay -clock clk -max 10.0 $phase_outputs
 set_output_delay -clock clk -min 0.0 $phase_outputs
 

@@ -5,7 +5,7 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-from puf.runs import RunError, environment_path
+from puf.runs import RunError, environment_path, existing
 
 ROOT = Path(__file__).resolve().parents[1]
 SEQUENCER = ("rtl/puf_pkg.sv", "rtl/puf_seq.sv")
@@ -58,15 +58,19 @@ def read_summary(testbench, text, status):
 
 # COMPILE AND RUN
 
-def run_testbench(testbench, work, root=ROOT):
-    """Compile one testbench into work, run it from the project root and return its figure."""
+def run_testbench(testbench, work, root=ROOT, defines=None):
+    """Compile one testbench into work, run it from the project root and return its figure.
+
+    defines maps macro names to strings, each passed to iverilog as a quoted -D value.
+    """
     work = Path(work)
     work.mkdir(parents=True, exist_ok=True)
     image = work / f"{testbench.top}.vvp"
     log = work / f"{testbench.top}.log"
     image.unlink(missing_ok=True)
 
-    compile_command = ["iverilog", "-g2012", "-s", testbench.top, "-o", str(image), *testbench.sources]
+    macros = [f'-D{name}="{value}"' for name, value in (defines or {}).items()]
+    compile_command = ["iverilog", "-g2012", *macros, "-s", testbench.top, "-o", str(image), *testbench.sources]
     compiled = execute(compile_command, root)
     if compiled.returncode != 0 or not image.is_file():
         raise LogicError(f"iverilog failed on {testbench.top} with status {compiled.returncode}:\n"
@@ -90,10 +94,16 @@ def execute(command, root):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="logic")
-    parser.parse_args(argv)
+    parser.add_argument("--default-params", help="parameter file of the bench's default die, in place of the committed one")
+    parser.add_argument("--second-params", help="parameter file of the bench's second die, in place of the committed one")
+    arguments = parser.parse_args(argv)
     try:
         work = environment_path("SIGNOFF_DIR")
-        figures = {testbench.figure: run_testbench(testbench, work) for testbench in TESTBENCHES}
+        defines = {}
+        for name, path in (("DEFAULT_PARAMS", arguments.default_params), ("SECOND_PARAMS", arguments.second_params)):
+            if path is not None:
+                defines[name] = existing(path, "parameter file")
+        figures = {testbench.figure: run_testbench(testbench, work, defines=defines) for testbench in TESTBENCHES}
     except (RunError, LogicError) as error:
         print(f"logic: {error}", file=sys.stderr)
         return 1

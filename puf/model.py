@@ -10,7 +10,7 @@ from puf.charges import ChargeError, PHASES, combine, charge, phase_charge, read
 from puf.model_sim import BENCH as MODEL_BENCH, BenchError, run_bench
 from puf.resolve import cell_results
 from puf.resolve_files import COLUMNS, ROWS, read_cells, write_cell_figures
-from puf.runs import RunError, environment_path, existing, run_deck, run_failure
+from puf.runs import RunError, environment_path, existing, included_deck, printed_figures, run_deck, run_failure
 
 CELLS = ROWS * COLUMNS
 ENROLLMENTS = 400          # model enrollments behind its noise-flip figure
@@ -18,7 +18,7 @@ NOISE_SEED = 1             # added to the mismatch seed, so every sample draws i
 READS = 2                  # read cycles of the block runs
 
 # The macro's pins in the order of puf_macro; the address pins read row 0.
-MACRO_PINS = ("clk wake bias_en eq pch_en step0 step1 step2 step3 step4 step5 step6 step7 foot_on rd_en "
+MACRO_PINS = ("clk wake bias_en eq hold_bl hold_blb pch_en step0 step1 step2 step3 step4 step5 step6 step7 foot_on rd_en "
               "a0 a1 a2 a3 standby ibias "
               + " ".join(f"word{bit}" for bit in range(16)) + " vdd 0")
 
@@ -41,6 +41,8 @@ RUNS = {
     "enrollment": ("enrollment and per-cell resolve of the macro on the extracted array", "puf_macro", 0,
                    ["benches/include/macro_probes.spi", "benches/include/macro_steps.spi"]),
 }
+TILT_DECK = Path(__file__).resolve().parents[1] / "benches" / "tilt.sp"
+TILT_FIGURES = ("i_tilt_eff_mean_corner_na", "i_vdd_active_na", "i_vddp_active_na")
 OUTPUTS = ("supply.txt", "phases.txt", "cells_corner.txt", "bisect.txt", "noise*.txt", "timing.txt", "wave_*.txt")
 
 
@@ -57,8 +59,9 @@ def deck(kind, header, netlist):
         ".include benches/include/model_blocks.spi",
         ".include benches/include/wire_loads.spi",
         f".param read_cycles = {reads}",
-        ".include benches/include/model_circuit.spi",
+        "* The macro comes first, so that ngspice draws its mismatch before any bench device's.",
         f"xm {MACRO_PINS} {subcircuit}",
+        ".include benches/include/model_circuit.spi",
         "* KLU, since the sparse solver took four times as long on the extracted array;",
         "* the noise runs switch to the sparse solver themselves.",
         ".options klu trtol=3",
@@ -82,6 +85,25 @@ def transistor_run(work, kind, header, netlist):
     if failure:
         raise RunError(failure)
     return folder
+
+
+def tilt_run(work, header, netlist):
+    """I_TILT_eff of the tilt block at the corner, the mean of its 512 access devices in bracket
+    units, and the block's extra VDD
+    current while a hold is high (the VDDP part comes from VDD through the header), in A."""
+    folder = Path(work) / "tilt"
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "run.log").unlink(missing_ok=True)
+    (folder / "deck.sp").write_text(included_deck("Model bench, tilt block", header, netlist, TILT_DECK))
+    failure = run_failure("tilt block", folder, run_deck(folder))
+    if failure:
+        raise RunError(failure)
+    figures = printed_figures(folder / "run.log", TILT_FIGURES)
+    tilt = figures["i_tilt_eff_mean_corner_na"]
+    if not tilt > 0:
+        raise ModelError(f"the tilt block's I_TILT_eff of {tilt} nA is not positive")
+    draw = figures["i_vdd_active_na"] + figures["i_vddp_active_na"]
+    return 1e-9 * tilt, 1e-9 * max(draw, 0.0)
 
 
 # PARAMETERS
@@ -121,16 +143,19 @@ def parameters(bare_folder, row_folder):
     return timing, figures
 
 
-def parameter_text(timing, figures, cells, corner, seed):
+def parameter_text(timing, figures, cells, corner, seed, tilt):
     lines = [f"# PUF macro model parameters at {corner}, mismatch seed {seed}, written by the model bench",
              "# (python3 benches/model.py, puf/model.py) from its block runs and its drawn-array resolve.",
              "# phase NAME Q_C I_A: charge at the phase's start and static current through it, whole macro",
              "# less the cells' precharge; read: one row read, drawn at each read's rising clock edge.",
+             "# tilt I_EFF_A I_DRAW_A: the tilt current in bracket units and the extra VDD current while a",
+             "# hold is high, from the tilt block's run at the corner.",
              "# cell ROW COL RESPONSE LOW_A HIGH_A SIGMA_A, HIGH_A -1 where no bisection step reversed the cell.",
              f"vdd {timing.vdd!r}"]
     for phase in ("standby", "wake", "precharge", "ramp", "latch", "read"):
         lines.append(f"phase {phase} {float(figures[phase][0])!r} {float(figures[phase][1])!r}")
     lines.append(f"cell_precharge {float(figures['cell_precharge'][0])!r} {float(figures['cell_precharge'][1])!r}")
+    lines.append(f"tilt {float(tilt[0])!r} {float(tilt[1])!r}")
     for index in range(CELLS):
         row, column = divmod(index, COLUMNS)
         high = -1.0 if math.isinf(cells.high[index]) else float(cells.high[index])
@@ -170,9 +195,11 @@ def bench(work, header, netlist, seed):
     _, _, resolve_cells = cell_results(enrollment, MACRO_NODE)
     write_cell_figures(work / "cell_figures.txt", resolve_cells)
 
+    tilt = tilt_run(work, header, netlist)
     timing, figures = parameters(folders["bare"], folders["row"])
     params = work / "model_params.txt"
-    params.write_text(parameter_text(timing, figures, resolve_cells, os.environ.get("SIGNOFF_CORNER", "?"), seed))
+    params.write_text(parameter_text(timing, figures, resolve_cells, os.environ.get("SIGNOFF_CORNER", "?"), seed,
+                                     tilt))
 
     transistor_timing = read_timing(enrollment / "phases.txt")
     supply = read_supply(enrollment / "supply.txt")
@@ -191,6 +218,7 @@ def bench(work, header, netlist, seed):
         "model_noise_flip_pct": noisy["model_noise_flip_pct"],
         "noise_flip_pct": resolve_cells.noise_flip_pct,
         "response_differences": int(np.count_nonzero(model_bits != transistor_bits)),
+        "i_tilt_eff_na": 1e9 * tilt[0],
     }
     for phase in ("wake", "precharge", "ramp", "latch"):
         start, stop = transistor_timing.window(phase)

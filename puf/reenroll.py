@@ -9,6 +9,7 @@ from puf.runs import RunError, environment_path, existing, run_deck, run_failure
 
 CORE = "benches/include/drawn_core.spi"
 RESET_CORE = "benches/include/reset_core.spi"
+RESET_TILT_CORE = "benches/include/reset_tilt_core.spi"
 TRAN = "benches/include/drawn_tran.spi"
 TRAN_LINE = "tran 5n {$stop_time}"
 TRAN_FROM_REST = "tran 5n {$stop_time} 0 10n uic"
@@ -84,6 +85,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="reenroll")
     parser.add_argument("--core", default=CORE)
     parser.add_argument("--reset-core", default=RESET_CORE)
+    parser.add_argument("--reset-tilt-core", default=RESET_TILT_CORE)
     parser.add_argument("--tran", default=TRAN)
     arguments = parser.parse_args(argv)
     try:
@@ -92,6 +94,7 @@ def main(argv=None):
         netlist = existing(environment_path("SIGNOFF_NETLIST"), "SIGNOFF_NETLIST")
         core = existing(arguments.core, "resolve core")
         reset_core = existing(arguments.reset_core, "reset core")
+        reset_tilt_core = existing(arguments.reset_tilt_core, "tilt reset core")
         control = existing(arguments.tran, "control section")
         tran = work / "tran_from_rest.spi"
         tran.write_text(from_rest(control.read_text()))
@@ -114,6 +117,12 @@ def main(argv=None):
         (reset_folder / "deck.sp").write_text(
             deck("enrollment after a reset in the ramp", header, netlist, reset_core, tran))
         after_reset = response(reset_folder, "enrollment after a reset in the ramp").bits
+
+        tilt_folder = work / "reset_tilt"
+        tilt_folder.mkdir(parents=True, exist_ok=True)
+        (tilt_folder / "deck.sp").write_text(
+            deck("normal enrollment after a reset in a tilt precharge", header, netlist, reset_tilt_core, tran))
+        after_tilt = response(tilt_folder, "normal enrollment after a reset in a tilt precharge").bits
     except (RunError, ValueError) as error:
         print(f"reenroll: {error}", file=sys.stderr)
         return 1
@@ -121,5 +130,6 @@ def main(argv=None):
     # The mean split shows that the seed reaches the cells, where the count alone may not.
     print(f"reenroll_errors = {differing(fresh, again)}")
     print(f"reset_errors = {differing(fresh, after_reset)}")
+    print(f"reset_tilt_errors = {differing(fresh, after_tilt)}")
     print(f"fresh_split_mv = {1e3 * float(np.mean(np.abs(fresh_table.split_pre))):.6g}")
     return 0

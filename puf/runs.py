@@ -27,6 +27,30 @@ def existing(path, what):
     return path
 
 
+def included_deck(title, header, netlist, deck):
+    """A plain deck of the project behind signoff's header and netlist, under its own title."""
+    lines = Path(deck).read_text().splitlines()
+    if not lines or lines[-1].strip().lower() != ".end":
+        raise RunError(f"{deck} does not end with .end")
+    return "\n".join([title, f".include {header}", f".include {netlist}"] + lines[1:] + [""])
+
+
+def printed_figures(log, names):
+    """The figures that a run printed as 'name = number', by name; a missing or garbled one fails."""
+    found = {}
+    for line in Path(log).read_text(errors="replace").splitlines():
+        fields = line.split()
+        if len(fields) == 3 and fields[1] == "=" and fields[0] in names:
+            try:
+                found[fields[0]] = float(fields[2])
+            except ValueError:
+                raise RunError(f"{log}: '{line.strip()}' is not a number") from None
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise RunError(f"{log}: no figure {', '.join(missing)}")
+    return found
+
+
 def run_deck(folder):
     """Run folder/deck.sp in batch mode, its output in folder/run.log; return the exit status."""
     folder = Path(folder)

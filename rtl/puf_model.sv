@@ -19,6 +19,8 @@ module puf_model
   input  logic        rd_en,
   input  logic [3:0]  addr_q,
   input  logic        standby,
+  input  logic        hold_bl,   // BL held at VSS, the tilt toward 0 through PCH
+  input  logic        hold_blb,  // BLB held at VSS, the tilt toward 1 through PCH
   output logic [15:0] row_word,
   output real         energy  // J drawn from VDD so far
 );
@@ -40,6 +42,8 @@ module puf_model
   real         phase_current [6];  // A through each phase
   real         cell_charge;        // C per cell at the PCH rise
   real         cell_current;       // A per cell while PCH is high
+  real         tilt_current;       // A, I_TILT_eff in the units of the brackets
+  real         hold_current;       // A drawn from VDD while either hold is high
   logic [15:0] response [ROWS];    // bit c is column c
   real         low [CELLS];
   real         high [CELLS];       // -1 where no bisection step reversed the cell
@@ -72,7 +76,7 @@ module puf_model
     int     fd, number, count, row, column, bit_value, index, phase;
     string  line, key, name, extra;
     real    charge, current, a, b, c;
-    bit     seen_vdd, seen_cell_precharge;
+    bit     seen_vdd, seen_cell_precharge, seen_tilt;
     bit     seen_phase [6];
     bit     seen_cell [CELLS];
 
@@ -112,6 +116,14 @@ module puf_model
         cell_charge = charge;
         cell_current = current;
         seen_cell_precharge = 1'b1;
+      end else if (key == "tilt") begin
+        count = $sscanf(line, "%s %f %f %s", key, a, b, extra);
+        if (count != 3 || !finite(a) || !finite(b) || a <= 0.0 || b < 0.0)
+          $fatal(1, "%s:%0d: expected 'tilt I_EFF_A I_DRAW_A' with I_EFF_A > 0 and I_DRAW_A >= 0", file, number);
+        if (seen_tilt) $fatal(1, "%s:%0d: tilt given twice", file, number);
+        tilt_current = a;
+        hold_current = b;
+        seen_tilt = 1'b1;
       end else if (key == "cell") begin
         count = $sscanf(line, "%s %d %d %d %f %f %f %s", key, row, column, bit_value, a, b, c, extra);
         // Icarus reads x and z as the digits of a %d field.
@@ -138,6 +150,7 @@ module puf_model
 
     if (!seen_vdd) $fatal(1, "%s: no vdd line", file);
     if (!seen_cell_precharge) $fatal(1, "%s: no cell_precharge line", file);
+    if (!seen_tilt) $fatal(1, "%s: no tilt line", file);
     for (int p = 0; p < 6; p++)
       if (!seen_phase[p]) $fatal(1, "%s: no line for phase %s", file, name_of_phase(phase_t'(p)));
     for (int k = 0; k < CELLS; k++)
@@ -179,6 +192,9 @@ module puf_model
   logic [15:0] held = 'x;
   real         current;
   realtime     last_update;
+  realtime     pch_rise;               // time of the last PCH rise
+  logic [1:0]  holds_at_rise;          // {hold_bl, hold_blb} as PCH rose
+  realtime     holds_moved;            // first change of the holds after the PCH rise, -1 if none
 
   initial energy = 0.0;
 
@@ -192,12 +208,17 @@ module puf_model
 
   task automatic set_current();
     current = phase_current[phase] + (pch_high ? CELLS * cell_current : 0.0);
+    if (hold_bl === 1'b1 || hold_blb === 1'b1) current += hold_current;
   endtask
 
   // DECISION AT THE FALLING EDGE OF PCH
-  task automatic decide();
+  // toward is the response that a tilt pushes every cell to, or -1 for none.
+  // The tilt current adds to the noise against a cell of the other response
+  // and subtracts from it against a cell of that response.
+  task automatic decide(input int toward);
     real n, x, u;
     int  index;
+    bit  reversed;
     state = mix({32'(seed), 32'(enrollments)});
     enrollments++;
     decided = 1'b1;
@@ -207,8 +228,42 @@ module puf_model
         u = uniform();
         n = sigma[index] * normal();
         x = high[index] < 0.0 ? low[index] : low[index] + (high[index] - low[index]) * u;
-        drawn[row][column] = response[row][column] ^ (noise && n > x);
+        if (toward < 0) begin
+          reversed = noise && n > x;
+        end else begin
+          if (!noise) n = 0.0;
+          if (response[row][column] != toward[0]) begin
+            if (high[index] < 0.0 && low[index] < tilt_current)
+              $fatal(1, "puf_model: a tilt of %g A toward %0d opposes cell %0d %0d, bracketed from %g A with no top, so whether it reverses is unknown",
+                     tilt_current, toward, row, column, low[index]);
+            reversed = n + tilt_current > x;
+          end else begin
+            reversed = n - tilt_current > x;
+          end
+        end
+        drawn[row][column] = response[row][column] ^ reversed;
       end
+  endtask
+
+  // TILT FROM THE HOLDS
+  // toward as for decide, or -2 with the reason in why where the holds show
+  // no mode. A hold that moves at the PCH rise or fall itself may reach the
+  // model before or after PCH does, so only a move strictly inside counts.
+  task automatic tilt_of_holds(output int toward, output string why);
+    why = "";
+    case (holds_at_rise)
+      2'b00:   toward = -1;
+      2'b01:   toward = 1;
+      2'b10:   toward = 0;
+      default: begin
+        toward = -2;
+        why = $sformatf("hold_bl and hold_blb were %b while PCH was high", holds_at_rise);
+      end
+    endcase
+    if (holds_moved >= 0.0 && holds_moved < $realtime) begin
+      toward = -2;
+      why = $sformatf("hold_bl or hold_blb changed at %0.1f ns while PCH was high", holds_moved);
+    end
   endtask
 
   task automatic forget();
@@ -236,7 +291,8 @@ module puf_model
 
   task automatic controls();
     phase_t next;
-    int     stepped;
+    int     stepped, toward;
+    string  why;
     integrate();
 
     for (int k = 0; k < 8; k++)
@@ -249,14 +305,25 @@ module puf_model
       pch_cycles = 0;
       for (int k = 0; k < 8; k++) step_rise[k] = -1.0;
       pch_high = 1'b1;
-    end else if (pch !== 1'b1 && pch_high) begin
+      pch_rise = $realtime;
+      holds_at_rise = {hold_bl, hold_blb};
+      holds_moved = -1.0;
+    end else if (pch === 1'b1) begin
+      if ($realtime == pch_rise)
+        holds_at_rise = {hold_bl, hold_blb};
+      else if (holds_moved < 0.0 && {hold_bl, hold_blb} !== holds_at_rise)
+        holds_moved = $realtime;
+    end else if (pch_high) begin
       pch_high = 1'b0;
+      tilt_of_holds(toward, why);
       if (!wake_ok)
         undecided($sformatf("the wake phase before PCH was shorter than %0d cycles", WAKE_CYCLES));
       else if (pch_cycles < PRECHARGE_CYCLES)
         undecided($sformatf("PCH was high for %0d cycles, fewer than %0d", pch_cycles, PRECHARGE_CYCLES));
+      else if (toward < -1)
+        undecided(why);
       else
-        decide();
+        decide(toward);
     end
 
     // The sequencer drives every step bit high with foot_on, so a bit that rises
@@ -317,7 +384,7 @@ module puf_model
     controls();
   end
 
-  always @(wake, bias_en, eq, pch, step, foot_on, rd_en, standby)
+  always @(wake, bias_en, eq, pch, step, foot_on, rd_en, standby, hold_bl, hold_blb)
     if (loaded) controls();
 
   // CLOCK AND READS

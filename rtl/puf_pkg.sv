@@ -24,4 +24,17 @@ package puf_pkg;
     PHASE_READ      = 3'd5
   } phase_t;
 
+  // TILT MODES
+  // The pin's fourth code, 2'b11, is taken as TILT_NONE.
+  typedef enum logic [1:0] {
+    TILT_NONE = 2'b00,
+    TILT_ONE  = 2'b01,  // cells pushed toward response 1, BLB held at VSS
+    TILT_ZERO = 2'b10   // cells pushed toward response 0, BL held at VSS
+  } tilt_t;
+
+  function automatic tilt_t tilt_of_pin(input logic [1:0] pin);
+    if (pin == 2'b11) return TILT_NONE;
+    return tilt_t'(pin);
+  endfunction
+
 endpackage

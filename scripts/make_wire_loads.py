@@ -43,12 +43,13 @@ def array_wires():
 
 
 def periphery_wires():
-    ports = ["PCH", "FTG", "VDDC", "VDDP", "PG", "CLR", "RD", "EQB", "VSS"]
+    ports = ["PCH", "FTG", "VDDC", "VDDP", "PG", "CLR_BL", "CLR_BLB", "KEEP_BL", "KEEP_BLB", "RD", "EQB", "WLL", "VSS"]
     loads = [
         ("PCH", SPINE_UM), ("FTG", SPINE_UM), ("VDDC", SPINE_UM),
         ("VDDP", PERIPHERY_RAIL_UM),
-        ("PG", SENSE_ROW_UM), ("CLR", SENSE_ROW_UM),
-        ("RD", DECODER_COLUMN_UM), ("EQB", DECODER_COLUMN_UM),
+        ("PG", SENSE_ROW_UM), ("CLR_BL", SENSE_ROW_UM), ("CLR_BLB", SENSE_ROW_UM),
+        ("KEEP_BL", SENSE_ROW_UM), ("KEEP_BLB", SENSE_ROW_UM),
+        ("RD", DECODER_COLUMN_UM), ("EQB", DECODER_COLUMN_UM), ("WLL", DECODER_COLUMN_UM),
     ]
     lines = [f".subckt puf_periphery_wires {' '.join(ports)}"]
     for net, length in loads:

@@ -1,6 +1,15 @@
 // Self-checking Icarus testbench of the sequencer driving the macro model.
 `timescale 1ns / 1ps
 
+// The dies' parameter files. Icarus 13 can't hand a string parameter of this
+// module on to the model's, so they are macros that iverilog -D can replace.
+`ifndef DEFAULT_PARAMS
+`define DEFAULT_PARAMS "model/params_tt_seed1.txt"
+`endif
+`ifndef SECOND_PARAMS
+`define SECOND_PARAMS "model/params_fs_seed2.txt"
+`endif
+
 module puf_logic_tb;
   import puf_pkg::*;
 
@@ -9,22 +18,26 @@ module puf_logic_tb;
   localparam int      ROWS          = 16;
   localparam int      ENROLL_CYCLES = WAKE_CYCLES + PRECHARGE_CYCLES + RAMP_CYCLES + LATCH_CYCLES;
   localparam int      READ_LIMIT    = ENROLL_CYCLES + 8;   // rising edges from the request to rd_en
-  localparam int      ENROLLMENTS   = 4;
+  localparam int      ENROLLMENTS   = 4;    // row orders
+  localparam int      TRACE_CYCLES  = ENROLL_CYCLES + 3;
   localparam int      NOISE_SEED    = 7;
 
   logic       clk = 1'b0;
   logic       rst_n = 1'b0;
   logic       enroll = 1'b0;
   logic [3:0] row_addr = 4'd0;
-  logic       wake, bias_en, eq, pch, foot_on, rd_en, done, standby;
+  logic [1:0] tilt = 2'b00;
+  logic       wake, bias_en, eq, pch, foot_on, rd_en, done, standby, hold_bl, hold_blb;
   logic [7:0] step;
   logic [3:0] addr_q;
 
   // $isunknown of a concatenation can be wrong in Icarus 13, so the outputs are
   // gathered in one vector first.
-  logic [19:0] outputs;
+  logic [21:0] outputs;
+  logic [15:0] controls;  // the phase and read controls but the holds and addr_q
 
-  assign outputs = {wake, bias_en, eq, pch, step, foot_on, rd_en, addr_q, done, standby};
+  assign outputs = {hold_bl, hold_blb, wake, bias_en, eq, pch, step, foot_on, rd_en, addr_q, done, standby};
+  assign controls = {wake, bias_en, eq, pch, step, foot_on, rd_en, done, standby};
 
   puf_seq sequencer (.*);
 
@@ -32,22 +45,24 @@ module puf_logic_tb;
   // Three models hang on the same controls: the default die and a second die
   // without noise, and the second die with noise. The second die is the
   // committed one with the highest noise figure, so that flips show up in a
-  // few enrollments.
+  // few enrollments. Its file is at fs, 85 C, where the tilt current lies above
+  // the top bisection step, so a tilt would stop the model: its holds stay low
+  // and it takes every enrollment as a normal one.
   logic [15:0] word_quiet, word_noisy, word_second;
   real         energy_quiet, energy_noisy, energy_second;
 
-  puf_model #(.NOISE(1'b0)) quiet (
-    .clk, .wake, .bias_en, .eq, .pch, .step, .foot_on, .rd_en, .addr_q, .standby,
+  puf_model #(.PARAMS(`DEFAULT_PARAMS), .NOISE(1'b0)) quiet (
+    .clk, .wake, .bias_en, .eq, .pch, .step, .foot_on, .rd_en, .addr_q, .standby, .hold_bl, .hold_blb,
     .row_word(word_quiet), .energy(energy_quiet)
   );
 
-  puf_model #(.PARAMS("model/params_fs_seed2.txt"), .NOISE(1'b1), .SEED(NOISE_SEED)) noisy (
-    .clk, .wake, .bias_en, .eq, .pch, .step, .foot_on, .rd_en, .addr_q, .standby,
+  puf_model #(.PARAMS(`SECOND_PARAMS), .NOISE(1'b1), .SEED(NOISE_SEED)) noisy (
+    .clk, .wake, .bias_en, .eq, .pch, .step, .foot_on, .rd_en, .addr_q, .standby, .hold_bl(1'b0), .hold_blb(1'b0),
     .row_word(word_noisy), .energy(energy_noisy)
   );
 
-  puf_model #(.PARAMS("model/params_fs_seed2.txt"), .NOISE(1'b0)) second (
-    .clk, .wake, .bias_en, .eq, .pch, .step, .foot_on, .rd_en, .addr_q, .standby,
+  puf_model #(.PARAMS(`SECOND_PARAMS), .NOISE(1'b0)) second (
+    .clk, .wake, .bias_en, .eq, .pch, .step, .foot_on, .rd_en, .addr_q, .standby, .hold_bl(1'b0), .hold_blb(1'b0),
     .row_word(word_second), .energy(energy_second)
   );
 
@@ -78,10 +93,12 @@ module puf_logic_tb;
   // Each control's rises and falls in one enrollment, with the time of the last.
   typedef enum int {
     WAKE_RISE, WAKE_FALL, STANDBY_RISE, STANDBY_FALL, BIAS_RISE, BIAS_FALL, EQ_RISE, EQ_FALL,
-    PCH_RISE, PCH_FALL, FOOT_RISE, FOOT_FALL, RD_EN_RISE, RD_EN_FALL, DONE_RISE, DONE_FALL
+    PCH_RISE, PCH_FALL, FOOT_RISE, FOOT_FALL, RD_EN_RISE, RD_EN_FALL, DONE_RISE, DONE_FALL,
+    HOLD_BL_RISE, HOLD_BL_FALL, HOLD_BLB_RISE, HOLD_BLB_FALL
   } edge_t;
 
-  localparam int EDGES = 16;
+  localparam int EDGES = 20;
+  localparam int CONTROL_EDGES = 16;  // each of these rises and falls once in every mode
 
   realtime edge_time [EDGES];
   int      edge_count [EDGES];
@@ -110,6 +127,10 @@ module puf_logic_tb;
   always @(negedge rd_en)   mark(RD_EN_FALL);
   always @(posedge done)    mark(DONE_RISE);
   always @(negedge done)    mark(DONE_FALL);
+  always @(posedge hold_bl)  mark(HOLD_BL_RISE);
+  always @(negedge hold_bl)  mark(HOLD_BL_FALL);
+  always @(posedge hold_blb) mark(HOLD_BLB_RISE);
+  always @(negedge hold_blb) mark(HOLD_BLB_FALL);
 
   always @(step)
     if (!$isunknown(step)) begin
@@ -142,7 +163,7 @@ module puf_logic_tb;
   always @(posedge clk) last_rise = $realtime;
   always @(negedge clk) last_fall = $realtime;
 
-  always @(wake, bias_en, eq, pch, step, foot_on, standby)
+  always @(wake, bias_en, eq, pch, step, foot_on, standby, hold_bl, hold_blb)
     if (running) check($realtime == last_rise, "a phase control moved off the rising edge");
 
   always @(rd_en, addr_q, done)
@@ -160,6 +181,7 @@ module puf_logic_tb;
       check(standby === !enroll_seen[2],
             $sformatf("standby %b against enroll %b two rising edges earlier", standby, enroll_seen[2]));
       check(wake === !standby, "wake is the complement of standby");
+      if (standby === 1'b1) check(!hold_bl && !hold_blb, "both holds are low in standby");
     end
   end
 
@@ -176,8 +198,10 @@ module puf_logic_tb;
   // edge with rd_en high, and every word captured while done is high is held
   // to the row addressed 1.5 cycles earlier.
   int          enrollment_number;
-  int          reads_made, words_taken, noise_flips;
+  int          reads_made, words_taken, noise_flips, tilt_reversals;
   bit          reading_out = 1'b0;
+  realtime     wake_expected = NEVER;
+  tilt_t       mode_expected = TILT_NONE;  // latched by the enrollment under way
 
   function automatic logic [3:0] row_of(input int enrollment, input int index);
     int stride, start;
@@ -207,39 +231,136 @@ module puf_logic_tb;
       flipped = noisy.drawn[row] ^ noisy.response[row];
       check(!$isunknown(word_quiet) && !$isunknown(word_noisy) && !$isunknown(word_second),
             $sformatf("word %0d of enrollment %0d has no unknown bit", words_taken, enrollment_number));
-      check(word_quiet === quiet.response[row],
-            $sformatf("word %0d of enrollment %0d, %h, is the response of row %0d, %h",
-                      words_taken, enrollment_number, word_quiet, row, quiet.response[row]));
-      check(word_second === second.response[row],
-            $sformatf("word %0d of enrollment %0d on the second die, %h, is the response of row %0d, %h",
-                      words_taken, enrollment_number, word_second, row, second.response[row]));
+      check(word_quiet === quiet.drawn[row],
+            $sformatf("word %0d of enrollment %0d, %h, is the decided row %0d, %h",
+                      words_taken, enrollment_number, word_quiet, row, quiet.drawn[row]));
+      check(word_second === second.drawn[row],
+            $sformatf("word %0d of enrollment %0d on the second die, %h, is the decided row %0d, %h",
+                      words_taken, enrollment_number, word_second, row, second.drawn[row]));
       check(word_noisy === (noisy.response[row] ^ flipped),
             $sformatf("word %0d of enrollment %0d with noise, %h, is the response of row %0d, %h, with flips %h",
                       words_taken, enrollment_number, word_noisy, row, noisy.response[row], flipped));
-      if (!$isunknown(flipped)) noise_flips += $countones(flipped);
+      if (!$isunknown(flipped) && mode_expected == TILT_NONE) noise_flips += $countones(flipped);
       words_taken++;
     end
 
+  // CONTROLS CYCLE BY CYCLE
+  // From the wake edge, the holds are held to the package's counts for the
+  // mode that the enrollment latched, and every other control to the first
+  // enrollment, a normal one, edge by edge.
+  logic [15:0] reference_trace [TRACE_CYCLES];
+  bit          reference_taken = 1'b0;
+  bit          tracing = 1'b0;
+
+  function automatic logic [1:0] holds_at(input tilt_t mode, input int cycle);  // {hold_bl, hold_blb}
+    logic clear, tilted;
+    clear  = cycle >= EQ_CYCLES && cycle < WAKE_CYCLES;
+    tilted = cycle >= EQ_CYCLES && cycle < WAKE_CYCLES + PRECHARGE_CYCLES;
+    case (mode)
+      TILT_ONE:  return {clear, tilted};
+      TILT_ZERO: return {tilted, clear};
+      default:   return 2'b00;
+    endcase
+  endfunction
+
+  always @(posedge clk)
+    if (running && tracing) begin
+      int cycle;
+      #0.001;
+      cycle = $rtoi($floor((last_rise - wake_expected) / PERIOD + 0.5));
+      if (cycle >= 0 && cycle < TRACE_CYCLES) begin
+        check({hold_bl, hold_blb} === holds_at(mode_expected, cycle),
+              $sformatf("enrollment %0d, cycle %0d: holds %b%b, expected %b in mode %s", enrollment_number, cycle,
+                        hold_bl, hold_blb, holds_at(mode_expected, cycle), mode_expected.name()));
+        if (!reference_taken)
+          reference_trace[cycle] = controls;
+        else
+          check(controls === reference_trace[cycle],
+                $sformatf("enrollment %0d, cycle %0d: controls %b, in the first enrollment %b", enrollment_number,
+                          cycle, controls, reference_trace[cycle]));
+      end else if (cycle < 0) begin
+        check({hold_bl, hold_blb} === 2'b00, $sformatf("enrollment %0d: holds low before the wake edge", enrollment_number));
+      end
+    end
+
+  // TILT PIN MOVE
+  // Made from here, since the enrollment's own forks are disabled.
+  realtime    move_time = NEVER;
+  logic [1:0] move_pin;
+
+  always @(posedge clk) begin
+    #3.0;
+    if ($realtime == move_time) tilt = move_pin;
+  end
+
+  // DECISIONS WITHOUT NOISE
+  // Against the law of the model: a tilt toward a cell's own response never
+  // reverses it, and an opposing one always reverses a cell whose bracket lies
+  // below the tilt current and never one whose bracket lies above it.
+  task automatic check_cell(input string die, input int row, input int column, input logic response,
+                            input logic decided, input real low, input real high, input real tilt_current,
+                            input tilt_t mode);
+    bit reversed, opposed;
+    reversed = decided !== response;
+    opposed = (mode == TILT_ONE && response == 1'b0) || (mode == TILT_ZERO && response == 1'b1);
+    if (!opposed || low >= tilt_current) begin
+      check(!reversed, $sformatf("%s: cell %0d %0d, [%g, %g] A, is not reversed in mode %s", die, row, column,
+                                 low, high, mode.name()));
+    end else if (high >= 0.0 && high < tilt_current) begin
+      check(reversed, $sformatf("%s: cell %0d %0d, [%g, %g] A, is reversed by a tilt of %g A", die, row, column,
+                                low, high, tilt_current));
+      tilt_reversals++;
+    end
+  endtask
+
+  task automatic check_decisions(input string name, input tilt_t mode);
+    int index;
+    for (int row = 0; row < ROWS; row++)
+      for (int column = 0; column < 16; column++) begin
+        index = row * 16 + column;
+        check_cell({name, ", default die"}, row, column, quiet.response[row][column], quiet.drawn[row][column],
+                   quiet.low[index], quiet.high[index], quiet.tilt_current, mode);
+        check_cell({name, ", second die"}, row, column, second.response[row][column], second.drawn[row][column],
+                   second.low[index], second.high[index], second.tilt_current, TILT_NONE);
+      end
+  endtask
+
   // ONE ENROLLMENT
-  // enroll rises offset ns after a rising edge and falls drop_offset ns after
-  // the rising edge that captures the last word; gap idle rising edges follow
-  // the return to standby.
+  // enroll rises offset ns after a rising edge, with the tilt pin set to pin at
+  // the same time, and falls drop_offset ns after the rising edge that captures
+  // the last word; gap idle rising edges follow the return to standby. Where
+  // change_cycle is not negative, the pin moves to later_pin 3 ns after that
+  // rising edge from wake, and stays there for the next enrollment.
   task automatic enrollment(input int number, input realtime offset, input int reads,
-                            input realtime drop_offset, input int gap);
+                            input realtime drop_offset, input int gap, input logic [1:0] pin,
+                            input int change_cycle = -1, input logic [1:0] later_pin = 2'b00);
     realtime wake_edge, sample_edge;
     string   name;
     edge_t   which;
+    tilt_t   mode;
     name = $sformatf("enrollment %0d", number);
     enrollment_number = number;
     reads_made = 0;
     words_taken = 0;
     clear_edges();
+    case (pin)
+      2'b01:   mode = TILT_ONE;
+      2'b10:   mode = TILT_ZERO;
+      default: mode = TILT_NONE;
+    endcase
 
     @(posedge clk);
     row_addr = row_of(number, 0);
-    #(offset) enroll = 1'b1;
+    #(offset) {enroll, tilt} = {1'b1, pin};
     wake_edge = last_rise + 3 * PERIOD;
     reading_out = 1'b1;
+    wake_expected = wake_edge;
+    mode_expected = mode;
+    tracing = 1'b1;
+    if (change_cycle >= 0) begin
+      move_time = wake_edge + change_cycle * PERIOD + 3.0;
+      move_pin = later_pin;
+    end
 
     fork
       wait (rd_en === 1'b1);
@@ -252,6 +373,7 @@ module puf_logic_tb;
     check(quiet.decided === 1'b1 && noisy.decided === 1'b1 && second.decided === 1'b1 &&
           quiet.warned === 1'b0 && noisy.warned === 1'b0 && second.warned === 1'b0,
           {name, ": the models decided their cells"});
+    check_decisions(name, mode);
 
     fork
       wait (words_taken == reads);
@@ -298,10 +420,24 @@ module puf_logic_tb;
           {name, ": the read phase starts ENROLL_CYCLES after wake"});
     check(cycles(edge_time[RD_EN_RISE], edge_time[DONE_RISE]) == 1.0, {name, ": done rises one cycle after rd_en"});
 
-    // One rise and one fall of each control
+    // Holds, from the end of eq to the PCH rise on one side and to the PCH fall on the other
+    if (mode == TILT_ONE) begin
+      check(edge_time[HOLD_BL_RISE] == edge_time[EQ_FALL] && edge_time[HOLD_BLB_RISE] == edge_time[EQ_FALL],
+            {name, ": both holds rise as eq falls"});
+      check(edge_time[HOLD_BL_FALL] == edge_time[PCH_RISE], {name, ": toward 1, hold_bl falls as PCH rises"});
+      check(edge_time[HOLD_BLB_FALL] == edge_time[PCH_FALL], {name, ": toward 1, hold_blb falls as PCH falls"});
+    end else if (mode == TILT_ZERO) begin
+      check(edge_time[HOLD_BL_RISE] == edge_time[EQ_FALL] && edge_time[HOLD_BLB_RISE] == edge_time[EQ_FALL],
+            {name, ": both holds rise as eq falls"});
+      check(edge_time[HOLD_BLB_FALL] == edge_time[PCH_RISE], {name, ": toward 0, hold_blb falls as PCH rises"});
+      check(edge_time[HOLD_BL_FALL] == edge_time[PCH_FALL], {name, ": toward 0, hold_bl falls as PCH falls"});
+    end
+
+    // One rise and one fall of each control, and of each hold in a tilt
     for (int e = 0; e < EDGES; e++) begin
       which = edge_t'(e);
-      check(edge_count[e] == 1, $sformatf("%s: %s seen %0d times", name, which.name(), edge_count[e]));
+      check(edge_count[e] == (e < CONTROL_EDGES || mode != TILT_NONE ? 1 : 0),
+            $sformatf("%s: %s seen %0d times in mode %s", name, which.name(), edge_count[e], mode.name()));
     end
 
     // Return to standby
@@ -310,8 +446,10 @@ module puf_logic_tb;
     check(edge_time[DONE_FALL] == edge_time[RD_EN_FALL], {name, ": done falls with rd_en"});
     check(cycles(sample_edge, edge_time[STANDBY_RISE]) == 2.0,
           {name, ": standby rises one cycle after the synchronised enroll falls"});
-    check(outputs === 20'd1, {name, ": every output at its standby level"});
+    check(outputs === 22'd1, {name, ": every output at its standby level"});
 
+    reference_taken = 1'b1;
+    tracing = 1'b0;
     repeat (gap) @(posedge clk);
   endtask
 
@@ -330,13 +468,28 @@ module puf_logic_tb;
         check(second.response[a] !== second.response[b], $sformatf("rows %0d and %0d of the second die differ", a, b));
       end
 
-    enrollment(0, 3.0, 16, 5.0, 0);
-    enrollment(1, 13.0, 20, 15.0, 3);
-    enrollment(2, 19.0, 16, 1.0, 1);
-    enrollment(3, 7.0, 1, 11.0, 6);
+    // Normal enrollments; the first is the reference of the controls
+    enrollment(0, 3.0, 16, 5.0, 0, 2'b00);
+    enrollment(1, 13.0, 20, 15.0, 3, 2'b00);
+    enrollment(2, 19.0, 16, 1.0, 1, 2'b00);
+    enrollment(3, 7.0, 1, 11.0, 6, 2'b00);
+
+    // Each tilt, and the fourth code as normal
+    enrollment(4, 3.0, 16, 5.0, 2, 2'b01);
+    enrollment(5, 13.0, 16, 15.0, 0, 2'b10);
+    enrollment(6, 7.0, 4, 11.0, 1, 2'b11);
+
+    // The pin moves during an enrollment: just ahead of the holds, in
+    // precharge and in the read phase. Only the next enrollment follows it.
+    enrollment(7, 19.0, 4, 1.0, 1, 2'b10, EQ_CYCLES - 2, 2'b01);
+    enrollment(8, 3.0, 4, 5.0, 1, 2'b01, WAKE_CYCLES + PRECHARGE_CYCLES / 2, 2'b10);
+    enrollment(9, 13.0, 4, 5.0, 1, 2'b10, ENROLL_CYCLES + 1, 2'b00);
+    enrollment(10, 7.0, 4, 11.0, 3, 2'b00);
 
     check(noise_flips > 0, "the model with noise flipped a cell, so its words were compared with flips present");
+    check(tilt_reversals > 0, "a tilt reversed a cell, so the tilted words were compared with reversals present");
     $display("noise flips seen: %0d", noise_flips);
+    $display("cells reversed by a tilt: %0d", tilt_reversals);
     $display("puf_logic_tb: %0d checks, %0d failures", passed + failed, failed);
     $finish_and_return(failed == 0 ? 0 : 3);
   end

@@ -16,7 +16,8 @@ module puf_model_tb;
   logic        rst_n = 1'b0;
   logic        enroll = 1'b0;
   logic [3:0]  row_addr = 4'd0;
-  logic        wake, bias_en, eq, pch, foot_on, rd_en, done, standby;
+  logic [1:0]  tilt = 2'b00;
+  logic        wake, bias_en, eq, pch, foot_on, rd_en, done, standby, hold_bl, hold_blb;
   logic [7:0]  step;
   logic [3:0]  addr_q;
   logic [15:0] row_word;
@@ -25,7 +26,7 @@ module puf_model_tb;
   puf_seq sequencer (.*);
 
   puf_model model (
-    .clk, .wake, .bias_en, .eq, .pch, .step, .foot_on, .rd_en, .addr_q, .standby,
+    .clk, .wake, .bias_en, .eq, .pch, .step, .foot_on, .rd_en, .addr_q, .standby, .hold_bl, .hold_blb,
     .row_word, .energy
   );
 

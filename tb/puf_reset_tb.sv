@@ -6,7 +6,8 @@ module puf_reset_tb;
 
   localparam realtime PERIOD      = 20.0;
   localparam realtime SETTLE      = 0.001;  // look 1 ps after the event
-  localparam int      OUTPUTS     = 10;
+  localparam int      OUTPUTS     = 12;
+  localparam int      STANDBY     = 9;       // field of the standby output
   localparam int      READ_START  = WAKE_CYCLES + PRECHARGE_CYCLES + RAMP_CYCLES + LATCH_CYCLES;
   localparam int      IDLE_CYCLES = 4;       // standby between cases
 
@@ -14,15 +15,16 @@ module puf_reset_tb;
   logic       rst_n;
   logic       enroll = 1'b0;
   logic [3:0] row_addr = 4'd5;
-  logic       wake, bias_en, eq, pch, foot_on, rd_en, done, standby;
+  logic [1:0] tilt = 2'b00;
+  logic       wake, bias_en, eq, pch, foot_on, rd_en, done, standby, hold_bl, hold_blb;
   logic [7:0] step;
   logic [3:0] addr_q;
 
   // $isunknown of a concatenation can be wrong in Icarus 13, so the outputs are
   // gathered in one vector first.
-  logic [19:0] outputs;
+  logic [21:0] outputs;
 
-  assign outputs = {wake, bias_en, eq, pch, step, foot_on, rd_en, addr_q, done, standby};
+  assign outputs = {hold_bl, hold_blb, wake, bias_en, eq, pch, step, foot_on, rd_en, addr_q, done, standby};
 
   puf_seq dut (.*);
 
@@ -41,11 +43,13 @@ module puf_reset_tb;
       6: return "rd_en";
       7: return "addr_q";
       8: return "done";
-      default: return "standby";
+      9: return "standby";
+      10: return "hold_bl";
+      default: return "hold_blb";
     endcase
   endfunction
 
-  function automatic logic [7:0] field(input logic [19:0] vector, input int k);
+  function automatic logic [7:0] field(input logic [21:0] vector, input int k);
     case (k)
       0: return 8'(vector[19]);
       1: return 8'(vector[18]);
@@ -56,12 +60,14 @@ module puf_reset_tb;
       6: return 8'(vector[6]);
       7: return 8'(vector[5:2]);
       8: return 8'(vector[1]);
-      default: return 8'(vector[0]);
+      9: return 8'(vector[0]);
+      10: return 8'(vector[21]);
+      default: return 8'(vector[20]);
     endcase
   endfunction
 
   function automatic logic [7:0] reset_level(input int k);
-    return k == OUTPUTS - 1 ? 8'd1 : 8'd0;
+    return k == STANDBY ? 8'd1 : 8'd0;
   endfunction
 
   function automatic bit read_output(input int k);
@@ -124,9 +130,9 @@ module puf_reset_tb;
     return PHASE_READ;
   endfunction
 
-  // Raises enroll 3 ns after a rising edge and waits until offset ns after
-  // the rising edge of the given cycle. The synchroniser takes enroll at the
-  // next edge and wake rises at the third.
+  // Raises enroll with the tilt pin 3 ns after a rising edge and waits until
+  // offset ns after the rising edge of the given cycle. The synchroniser takes
+  // enroll at the next edge and wake rises at the third.
   task automatic enroll_until(input int cycle, input realtime offset, output string name);
     realtime wake_edge;
     phase_t  expected;
@@ -135,7 +141,8 @@ module puf_reset_tb;
     wake_edge = $realtime - 3 + 3 * PERIOD;
     wait_until(wake_edge + cycle * PERIOD + offset);
     expected = phase_at(cycle);
-    name = $sformatf("%s, cycle %0d, %0.0f ns after the edge", phase_name(expected), cycle, offset);
+    name = $sformatf("%s of an enrollment with tilt %b, cycle %0d, %0.0f ns after the edge",
+                     phase_name(expected), tilt, cycle, offset);
     cases++;
     if (dut.phase !== expected)
       miss($sformatf("%s: the sequencer is in %s, so the case did not run", name, phase_name(dut.phase)));
@@ -215,7 +222,8 @@ module puf_reset_tb;
 
   // CASES
   // Cycles from the wake edge: the edges of each phase and one inside it,
-  // with the reset or the fall before and after the falling edge.
+  // with the reset or the fall before and after the falling edge. Points 4 to
+  // 10 also take the holds' edges at the end of eq and at both PCH edges.
   localparam int POINTS = 19;
 
   function automatic int point_cycle(input int point);
@@ -255,13 +263,18 @@ module puf_reset_tb;
     #24 rst_n = 1'b1;
     repeat (IDLE_CYCLES) @(posedge clk);
 
-    for (int point = 0; point < POINTS; point++)
-      for (int late = 0; late < 2; late++)
-        reset_case(point_cycle(point), late ? 13.0 : 3.0, holds[(2 * point + late) % 3], point > 0 && (point + late) % 4 == 1);
+    // Every case under each code of the tilt pin
+    for (int code = 0; code < 4; code++) begin
+      tilt = 2'(code);
+      for (int point = 0; point < POINTS; point++)
+        for (int late = 0; late < 2; late++)
+          reset_case(point_cycle(point), late ? 13.0 : 3.0, holds[(2 * point + late) % 3],
+                     point > 0 && (point + late) % 4 == 1);
 
-    for (int point = 1; point < POINTS; point++)
-      for (int late = 0; late < 2; late++)
-        drop_case(point_cycle(point), late ? 13.0 : 3.0);
+      for (int point = 1; point < POINTS; point++)
+        for (int late = 0; late < 2; late++)
+          drop_case(point_cycle(point), late ? 13.0 : 3.0);
+    end
 
     $display("puf_reset_tb: %0d cases, %0d reset_unknowns", cases, reset_unknowns);
     $finish_and_return(reset_unknowns == 0 ? 0 : 3);
@@ -269,7 +282,7 @@ module puf_reset_tb;
 
   // Bounded run: a hang prints no summary line.
   initial begin
-    #200us;
+    #800us;
     $display("timed out at %0t, with no summary", $realtime);
     $finish_and_return(2);
   end

@@ -95,3 +95,23 @@ def test_bench_without_its_folder_fails(monkeypatch, capsys):
     monkeypatch.delenv("SIGNOFF_DIR", raising=False)
     assert logic.main([]) == 1
     assert "SIGNOFF_DIR" in capsys.readouterr().err
+
+
+# PARAMETER FILES
+
+def test_defines_reach_the_compile(tmp_path):
+    defines = {"DEFAULT_PARAMS": tmp_path / "tt.txt", "SECOND_PARAMS": "build/fs.txt"}
+    assert logic.run_testbench(case_bench("defines_tb"), tmp_path, defines=defines) == 0
+    lines = (tmp_path / "defines_tb.log").read_text().splitlines()
+    assert lines[:2] == [f"default {tmp_path / 'tt.txt'}", "second build/fs.txt"]
+
+
+def test_without_defines_the_committed_files_stand(tmp_path):
+    logic.run_testbench(case_bench("defines_tb"), tmp_path)
+    assert (tmp_path / "defines_tb.log").read_text().startswith("default none\nsecond none\n")
+
+
+def test_missing_parameter_file_fails(monkeypatch, tmp_path, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert logic.main(["--default-params", str(tmp_path / "absent.txt")]) == 1
+    assert "absent.txt does not exist" in capsys.readouterr().err

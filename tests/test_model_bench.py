@@ -5,6 +5,7 @@ import numpy as np
 import pytest
 
 from puf import charges, model
+from puf.runs import RunError, included_deck, printed_figures
 from puf.resolve_files import CellFigures, ResolveFileError
 
 TCLK = 20e-9
@@ -177,13 +178,14 @@ def cell_figures(high):
 def test_parameter_file_marks_an_open_bracket():
     figures = {name: (np.float64(1e-12), np.float64(1e-6)) for name in ("standby", "wake", "precharge", "ramp", "latch", "read",
                                                   "cell_precharge")}
-    text = model.parameter_text(timing(), figures, cell_figures(math.inf), "tt", 1)
+    text = model.parameter_text(timing(), figures, cell_figures(math.inf), "tt", 1, (1.2e-9, 2e-6))
     cell_lines = [line.split() for line in text.splitlines() if line.startswith("cell ")]
     assert len(cell_lines) == 256
     assert cell_lines[1][:5] == ["cell", "0", "1", "0", "3e-10"]
     assert cell_lines[0][5] == "-1.0"
     assert "phase wake 1e-12 1e-06" in text
-    finite = model.parameter_text(timing(), figures, cell_figures(0.6e-9), "tt", 1)
+    assert "tilt 1.2e-09 2e-06" in text.splitlines()
+    finite = model.parameter_text(timing(), figures, cell_figures(0.6e-9), "tt", 1, (1.2e-9, 2e-6))
     assert "cell 15 15 0 3e-10 6e-10 2e-12" in finite
 
 
@@ -202,3 +204,32 @@ def test_energy_error_is_a_size_in_both_orders():
     assert model.energy_error_pct(100.0, 90.0) == pytest.approx(100 / 9)
     with pytest.raises(model.ModelError):
         model.energy_error_pct(90.0, 0.0)
+
+
+# TILT BLOCK FIGURES
+
+def test_printed_figures_are_read_by_name(tmp_path):
+    log = tmp_path / "run.log"
+    log.write_text("i_tilt_eff_mean_corner_na = 1.25\nnoise\ni_vdd_active_na = 300\ni_vddp_active_na = 700\n")
+    figures = printed_figures(log, model.TILT_FIGURES)
+    assert figures == {"i_tilt_eff_mean_corner_na": 1.25, "i_vdd_active_na": 300.0, "i_vddp_active_na": 700.0}
+
+
+def test_a_missing_or_garbled_figure_fails(tmp_path):
+    log = tmp_path / "run.log"
+    log.write_text("i_tilt_eff_mean_corner_na = 1.25\ni_vdd_active_na = 300\n")
+    with pytest.raises(RunError, match="i_vddp_active_na"):
+        printed_figures(log, model.TILT_FIGURES)
+    log.write_text("i_tilt_eff_mean_corner_na = 1.2.5\ni_vdd_active_na = 300\ni_vddp_active_na = 700\n")
+    with pytest.raises(RunError, match="not a number"):
+        printed_figures(log, model.TILT_FIGURES)
+
+
+def test_included_deck_drops_the_title_and_keeps_the_end(tmp_path):
+    deck = tmp_path / "bench.sp"
+    deck.write_text("* bench title\nv1 a 0 1\n.end\n")
+    text = included_deck("Title", "h.spice", "n.spice", deck)
+    assert text.splitlines() == ["Title", ".include h.spice", ".include n.spice", "v1 a 0 1", ".end"]
+    deck.write_text("* bench title\nv1 a 0 1\n")
+    with pytest.raises(RunError, match=".end"):
+        included_deck("Title", "h.spice", "n.spice", deck)

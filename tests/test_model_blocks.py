@@ -62,23 +62,27 @@ def test_steps_without_their_corner_transient_fail():
         blocks.macro_steps(text, blocks.BLOCK_TRAN.read_text())
 
 
-def kit_devices_before_macro(text, macro):
-    devices = []
+def kit_devices_after_macro(text, macro):
+    devices = None
     for fields in instances(text):
         if fields[0] == macro:
-            return devices
+            devices = []
+            continue
         name = [field for field in fields if "=" not in field][-1]
-        if name.startswith("sky130_"):
+        if devices is not None and name.startswith("sky130_"):
             devices.append(name)
-    raise AssertionError(f"no {macro} instance")
+    if devices is None:
+        raise AssertionError(f"no {macro} instance")
+    return devices
 
 
 def test_model_bench_draws_the_readout_bench_die():
-    # ngspice draws mismatch in netlist order: the kit devices ahead of the macro must
-    # match the readout bench's, where the sequencer's buffers sit inside its driver.
+    # ngspice draws mismatch in netlist order. The macro comes first in both benches, and the
+    # kit devices after it must match the readout bench's, where the sequencer's buffers sit
+    # inside its driver.
     readout = (ROOT / "benches" / "readout.sp").read_text()
     driver = (INCLUDE / "puf_seq_cosim.spi").read_text()
     expanded = readout.replace("xseq ", "\n".join(" ".join(fields) for fields in instances(driver)) + "\nxskip ")
-    model_deck = (INCLUDE / "model_circuit.spi").read_text() + "\nxm macro\n"
-    assert kit_devices_before_macro(model_deck, "xm") == kit_devices_before_macro(expanded, "xm")
-    assert len(kit_devices_before_macro(model_deck, "xm")) == 29
+    model_deck = "xm macro\n" + (INCLUDE / "model_circuit.spi").read_text()
+    assert kit_devices_after_macro(model_deck, "xm") == kit_devices_after_macro(expanded, "xm")
+    assert len(kit_devices_after_macro(model_deck, "xm")) == 31

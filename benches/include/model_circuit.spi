@@ -26,10 +26,10 @@ vrclk_s rclk_s 0 pulse(0 {read_cycles > 0 ? vdd : 0} {t_read + tclk/2} 100p 100p
 vrrd_s rrd_s 0 pwl(0 0 {t_read} 0 {t_read+tedge} {read_cycles > 0 ? vdd : 0} {t_read_end} {read_cycles > 0 ? vdd : 0} {t_read_end+tedge} 0)
 
 * CONTROLS THROUGH KIT BUFFERS
-* ngspice draws each kit device's mismatch in netlist order, so the kit devices ahead
-* of the macro stand exactly as in the readout bench: the mirror, the seven bench
-* drivers, then the sequencer's twenty output buffers. The same seed then gives the
-* same die as there. Buffers the readout needs and this bench does not drive idle.
+* ngspice draws each kit device's mismatch in netlist order. The macro comes first in both
+* benches, and the kit devices after it stand exactly as in the readout bench: the mirror,
+* the seven bench drivers, then the sequencer's output buffers. The same seed then gives
+* the same die as there. Buffers the readout needs and this bench does not drive idle.
 xbclk rclk_s 0 0 vdrive vdrive clk sky130_fd_sc_hd__buf_2
 xbrst 0 0 0 vdrive vdrive rst_idle sky130_fd_sc_hd__buf_2
 xbenroll 0 0 0 vdrive vdrive enroll_idle sky130_fd_sc_hd__buf_2
@@ -57,6 +57,8 @@ xba2 addr_s 0 0 vddl vddl a2 sky130_fd_sc_hd__buf_2
 xba3 addr_s 0 0 vddl vddl a3 sky130_fd_sc_hd__buf_2
 xbdone 0 0 0 vddl vddl done_idle sky130_fd_sc_hd__buf_2
 xbstandby standby_s 0 0 vddl vddl standby sky130_fd_sc_hd__buf_2
+xbhold_bl hold_bl_s 0 0 vddl vddl hold_bl sky130_fd_sc_hd__buf_2
+xbhold_blb hold_blb_s 0 0 vddl vddl hold_blb sky130_fd_sc_hd__buf_2
 
 * TIMES FOR THE CONTROL SECTIONS
 .csparam t_wake_now = {t_wake}
@@ -89,5 +91,5 @@ cload14 word14 0 20f
 cload15 word15 0 20f
 
 * WIRE LOADS
-xwp xm.pch xm.ftg xm.vddc xm.vddp xm.xpre.pg xm.xpre.clr xm.xdec.rd xm.xdec.eqb 0 puf_periphery_wires
+xwp xm.pch xm.ftg xm.vddc xm.vddp xm.xpre.pg xm.xpre.clr_bl xm.xpre.clr_blb xm.xpre.keep_bl xm.xpre.keep_blb xm.xdec.rd xm.xdec.eqb xm.wll 0 puf_periphery_wires
 xws xm.sae 0 puf_sense_wires

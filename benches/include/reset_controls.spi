@@ -44,3 +44,5 @@ vfoot_on_s foot_on_s 0 pwl(0 0 {t_latch2} 0 {t_latch2+tedge} {vdd})
 vclk_s clk_s 0 0
 vrd_s rd_en_s 0 0
 vaddr_s addr_s 0 0
+vhold_bl_s hold_bl_s 0 0
+vhold_blb_s hold_blb_s 0 0

@@ -28,3 +28,6 @@ vfoot_on_s foot_on_s 0 dc {0} pwl(0 0 {t_latch} 0 {t_latch+tedge} {vdd} {t_end+t
 vclk_s clk_s 0 0
 vrd_s rd_en_s 0 0
 vaddr_s addr_s 0 0
+* The tilt holds stay low here; the screening bench alters them for its tilt enrollments.
+vhold_bl_s hold_bl_s 0 dc 0 pwl(0 0 {t_eq_end} 0 {t_eq_end+tedge} 0 {t_ramp} 0 {t_ramp+tedge} 0)
+vhold_blb_s hold_blb_s 0 dc 0 pwl(0 0 {t_eq_end} 0 {t_eq_end+tedge} 0 {t_ramp} 0 {t_ramp+tedge} 0)

@@ -25,7 +25,7 @@ set stop_time = "$&t_stop"
 
 * Bisection of the differential current that reverses each cell's decision
 let first_level = 0.3e-9
-let bisection_steps = 3
+let bisection_steps = 4
 let probe_ohms = 1e5
 
 echo "t_pch $&t_ftg_check" > timing.txt

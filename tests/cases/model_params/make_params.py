@@ -22,6 +22,12 @@ PHASES = [
 CELL_CHARGE = 40e-15
 CELL_CURRENT = 100e-9
 
+# TILT
+# I_TILT_eff in bracket units, half the 2.4 nA that each access device sinks,
+# and the extra VDD current while a hold is high.
+TILT_EFF = 1.2e-9
+TILT_DRAW = 2.0e-6
+
 # BRACKETS
 # The ends that a bisection from 0.3 nA leaves (doubled while kept, halved once
 # reversed), with HIGH = -1 where no step reversed the cell.
@@ -58,6 +64,7 @@ def text(cells, phases=PHASES, extra=()):
     lines = [NOTE, f"vdd {VDD}"]
     lines += [f"phase {name} {charge:.6g} {current:.6g}" for name, charge, current in phases]
     lines.append(f"cell_precharge {CELL_CHARGE:.6g} {CELL_CURRENT:.6g}")
+    lines.append(f"tilt {TILT_EFF:.6g} {TILT_DRAW:.6g}")
     lines.append("# row col response low_a high_a sigma_a")
     lines += [f"cell {row} {column} {response} {low:.6g} {high:.6g} {sigma:.6g}"
               for row, column, response, low, high, sigma in cells]

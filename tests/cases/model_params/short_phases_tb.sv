@@ -9,6 +9,7 @@ module short_phases_tb;
   logic        clk = 1'b0;
   logic        wake = 1'b0, bias_en = 1'b0, eq = 1'b0, pch = 1'b0, foot_on = 1'b0, rd_en = 1'b0;
   logic        standby = 1'b1;
+  logic        hold_bl = 1'b0, hold_blb = 1'b0;
   logic [7:0]  step = '0;
   logic [3:0]  addr_q = '0;
   logic [15:0] row_word;

@@ -6,25 +6,28 @@ Low-Power Applications" (Section IV-A). Each cell settles to a split that the
 mismatch of its own precharge devices sets, and its latch resolves that split as
 the cell supply ramps. No response is stored in the macro. The periphery is
 power-gated, and an enrollment sequencer in SystemVerilog drives the whole
-sequence from a 50 MHz clock.
+sequence from a 50 MHz clock. A screening mode pushes every cell toward one
+response with a known current during precharge, so that a chip can find and
+mask its unstable cells before it derives a key from the rest.
 
 ```
- clk rst_n enroll row_addr[3:0]                        ibias (1 uA)
-   |    |     |      |                                    |
- +-v----v-----v------v--+  wake, step[7:0]   +------------v-----------+
- |  puf_seq (RTL)       |------------------->| puf_header  VDDC, VDDP |
- |  enrollment          |  bias_en, foot_on  | puf_bias    FTG        |
- |  sequencer           |------------------->| puf_pchdrv  PCH        |
- |                      |  pch, eq           +-----+-----+-----+------+
- |                      |  rd_en, addr_q[3:0]      |VDDC |FTG  |PCH
- +--+-------+-----------+-------------+            v     v     v
-    |done   |standby                  |     +---------------------------+
-    v       v                         +---->| puf_decoder  WL[15:0] --->|
-                            clk ------+---->| puf_senseclk SAE          |
-                                            | puf_blpre    BL, BLB      |
-                                            | puf_array 16 x 16 + dummy |
-                                            | puf_sense x16  ---------> | row_word[15:0]
-                                            +---------------------------+
+ clk rst_n enroll row_addr[3:0] tilt[1:0]              ibias (1 uA)
+   |    |     |      |             |                      |
+ +-v----v-----v------v-------------v--+  wake, step[7:0]  +-----------v------------+
+ |  puf_seq (RTL)                     |------------------>| puf_header  VDDC, VDDP |
+ |  enrollment sequencer              |  bias_en, foot_on | puf_bias    FTG        |
+ |                                    |------------------>| puf_pchdrv  PCH        |
+ |                                    |  hold_bl/_blb     | puf_tilt    WLL        |
+ |                                    |  pch, eq          +-----+-----+-----+------+
+ |                                    |  rd_en, addr_q[3:0]     |VDDC |FTG  |PCH, WLL
+ +--+-------+-------------------------+-------------+          v     v     v
+    |done   |standby                                |   +---------------------------+
+    v       v                                       +-->| puf_decoder  WL[15:0] --->|
+                                          clk --------->| puf_senseclk SAE          |
+                                                        | puf_blpre    BL, BLB      |
+                                                        | puf_array 16 x 16 + dummy |
+                                                        | puf_sense x16  ---------> | row_word[15:0]
+                                                        +---------------------------+
 ```
 
 ## Results
@@ -126,7 +129,7 @@ Recorded runs outside CI:
   sign-off folder.
 - `make flow`: the sequencer's flow bench into build/flow.
 
-The noise-flip estimate follows each cell's own decision. A three-step
+The noise-flip estimate follows each cell's own decision. A four-step
 bisection from 0.3 nA brackets the constant differential current at Q and QB
 that reverses each cell, the difference of the two transients that bracket it
 gives the cell's linear response next to its separatrix, and the noise is carried
@@ -148,6 +151,89 @@ devices are silent in transient. A count under seeded transient noise
 of 40 seeds) agrees with it, with 81 flips against 79.0 expected and 33 against
 32.2, as the note Noise-flip check records.
 
+## Screening mode
+
+A generation runs two tilt enrollments at 1.8 V and 25 C, one toward 1 and one
+toward 0, chosen by the pin tilt[1:0]. In a tilt enrollment every word line sits
+at the tilt rail WLL through precharge, so each cell's access device sinks a
+known current from one of its nodes into a bitline held at VSS, and a cell whose
+balancing current lies below that current follows the tilt. A cell whose two
+tilted responses differ is masked. The agreed value of a kept cell is its
+reference bit, so no noisy normal enrollment is frozen into the reference. The
+mask and the reference leave the macro as words and are stored by the chip,
+never in the macro.
+
+| tilt[1:0] | Mode | Bitline held at VSS through precharge | Node the tilt sinks from |
+|---|---|---|---|
+| 00, 11 | normal | none | none |
+| 01 | toward 1 | BLB | QB |
+| 10 | toward 0 | BL | Q |
+
+tilt is asynchronous like enroll. It passes a two-flop synchroniser and is taken
+when the enrollment starts, so it must be set no later than enroll rises and it
+holds for the enrollment and its reads. The sequencer drives two more controls:
+
+| Control | Toward 1 | Toward 0 |
+|---|---|---|
+| hold_blb | end of eq to end of precharge | end of eq to the PCH rise |
+| hold_bl | end of eq to the PCH rise | end of eq to end of precharge |
+
+Both bitlines are held until the PCH rise, because the word lines sit at the
+tilt rail from the end of eq and a free bitline at VDDP would charge its node
+through the access device before precharge. Every cycle count and every other
+control are those of a normal enrollment.
+
+Every tilt figure is in the bracket units of the resolve bench, a floating
+current from QB to Q. A current sunk from one node is worth half of itself in
+those units, so I_TILT_eff = I_sunk / 2.
+
+- puf_tilt makes the tilt rail. 265 diode-connected replicas of the access
+  device (each its own w=0.42 l=1.5 instance, because the kit scales its corner
+  shift of Vth with 1/w) are fed by a 1:1 PMOS mirror on VDDP from five footer
+  units on FTG, about 0.53 uA at tt, which sets I_sunk to 2.4 nA. A 20 um NMOS
+  switch holds WLL at VSS outside a tilt, in standby and in reset, with its gate
+  driver on VDD. The word lines fall onto WLL at the end of eq, so WLL settles
+  from above, and it is within 10 mV of its settled value at the PCH rise.
+- puf_decoder's word-line pull-downs end on WLL.
+- puf_blpre clears each bitline with eq or with its own hold. The shared
+  precharge and equaliser gate is off while either hold is high, and a minimum
+  keeper on each bitline holds the free side at VDDP, so a read switches the
+  same gate line as before.
+- puf_senseclk keeps SAE high while either hold is high, so no sense latch pulls
+  on a held bitline.
+
+Single runs on the work tree of 2026-12-25 (`signoff sim`, no mismatch):
+
+| Bench | Figure | tt | ss | ff | sf | fs |
+|---|---|---|---|---|---|---|
+| tilt | I_TILT_eff at 1.8 V, 25 C (0.9 to 1.6 nA) | 1.201 | 1.205 | 1.309 | 1.225 | 1.194 |
+| tilt | WLL at the PCH rise against settled (within 10 mV) | +2.86 | -3.14 | -0.10 | +1.72 | -0.39 |
+| tilt | I_TILT_eff at the corner itself, nA | 1.201 | 1.097 | 4.585 | 1.127 | 2.301 |
+| column | held bitline at the end of a tilt precharge (below 5 mV) | | 0.10 | 0.38 | | |
+| column | free bitline below VDDP there (within 5 mV) | | 0.055 | 0.013 | | |
+
+At 85 C the decoder's off word-line PMOS leak about 1.6 uA into WLL, so the tilt
+at ff and fs conditions is two to four times the window. Tilt enrollments run at
+generation, at 1.8 V and 25 C, where it does not arise.
+
+The `screening` command bench screens one die: a resolve run at its corner
+(normal enrollment, four-step bisection and noise) and its two tilt enrollments
+at the reference conditions, from the same netlist order, so that one seed is one
+die. It prints the die's I_TILT_eff (half the mean current that the tilted access
+devices of the sixteen diagonal cells sink at the middle of precharge), the
+kept and masked cells, the cells that the bisection brackets below I_TILT_eff or
+across it, the masked cells whose bracket lies wholly above it, and the kept
+cells whose normal response differs from their agreed tilted value. CI runs it at
+tt on two seeds. `make screening` runs it over eight seeds at every corner's
+process and writes doc/screening.md, with the error rate of a kept cell at the
+worst corner, the t of a length-255 BCH code for a failure rate of 1e-9 and the
+min-entropy left after 8t (puf/key_budget.py, `python3 -m puf.key_budget`).
+
+The reenroll bench also enrolls normally after a reset in the middle of a tilt
+precharge (row reset_tilt_errors), and `make normal-mode` (doc/normal_mode.md)
+runs the resolve bench at tt over eight seeds with and without the screening
+devices.
+
 ## Model
 
 rtl/puf_model.sv is a timed real-number model of the macro for the chip's
@@ -157,7 +243,7 @@ file, named by its PARAMS parameter or `+puf_params=FILE`.
 
 | Port | Direction | Function |
 |---|---|---|
-| clk, wake, bias_en, eq, pch, step[7:0], foot_on, rd_en, addr_q[3:0], standby | input | the sequencer's outputs |
+| clk, wake, bias_en, eq, pch, step[7:0], foot_on, rd_en, addr_q[3:0], standby, hold_bl, hold_blb | input | the sequencer's outputs |
 | row_word[15:0] | output | word of the row read, valid T_READ (2.9 ns) after the rising clock edge, 0 in standby |
 | energy | output, real | J drawn from VDD so far, exact at every control edge and clock edge |
 
@@ -190,12 +276,12 @@ seed:
   settled standby figure is the standby bench's.
 - One enrollment of the whole macro on the extracted array, also with the clock
   held, whose transient is the corner transient of a per-cell resolve under the
-  macro: three bisection steps and four noise runs give each cell's response,
+  macro: four bisection steps and four noise runs give each cell's response,
   balancing-current bracket and sigma (cell_figures.txt). Its energy from the
   rise of wake to the rise of rd_en is the transistor figure. ngspice draws each
-  device's mismatch in netlist order, so the kit devices ahead of the macro
-  stand exactly as in the readout bench, and a seed gives the readout bench's
-  die.
+  device's mismatch in netlist order. Both benches put the macro first, and
+  the kit devices after it stand exactly as in the readout bench, so a seed
+  gives the readout bench's die.
 - The model in Icarus under the sequencer, once without noise (its energy and
   its sixteen words) and for 400 enrollments with noise.
 
@@ -251,13 +337,18 @@ and the `logic` command bench runs for the rows logic_bench and logic_reset:
   controls to rising edges and the read controls to falling edges, checks
   standby and done every cycle, reads the rows in a scrambled order in each of
   four back-to-back enrollments, and holds each word to the model's own cells
-  (with noise on, to the cells that the model itself flipped). It makes 2720
-  checks.
+  (with noise on, to the cells that the model itself flipped). Eleven
+  enrollments cover normal mode, both tilts, the code 11 taken as 00 and a tilt
+  pin moved during an enrollment, which only the next one follows. It checks
+  hold_bl and hold_blb cycle by cycle against the package, every other control
+  edge by edge against a normal enrollment, and each cell's tilted decision
+  against the model's rule. It makes 14071 checks.
 - tb/puf_reset_tb.sv asserts reset at 19 points across every phase, at two
   offsets from the clock edge and for three lengths, and drops enroll at the
   same points. It counts any unknown output after the first reset, and any
   output off its standby level one cycle after a reset or, for a dropped
-  enroll, at the edges that the synchroniser sets. It runs 74 cases.
+  enroll, at the edges that the synchroniser sets. The 74 cases run under each
+  of the four tilt codes, 296 in all.
 
 The `flow` command bench (benches/flow.sh, also `make flow`) takes the sequencer
 through the kit's stock OpenROAD flow on sky130hd ($FLOW_HOME) with the slow
@@ -268,11 +359,11 @@ setup and hold slack of the two corners, the routing DRC, antenna and unrouted
 violations, and the derate read back from the timing session. The flow's `make
 lvs` fails as installed (its deck can't read a resistor of the cells' CDL), so
 the script leaves LVS out. The one SPEF comes from the platform's nominal RC
-rules at both corners. On the work tree of 2026-12-24 the block had 156 cells
-(202 with taps) in a 62.6 x 62.6 um die, with 5.37 ns of setup slack (row_addr
-into addr_q on the falling edge, slow corner), 0.106 ns of hold slack (removal
-from the reset synchroniser, fast corner) and no violation, in 133 to 151 s of
-CPU a run on one core (three runs with the same figures and the same DEF).
+rules at both corners. With the tilt pin, on the work tree of 2026-12-25, the
+block had 181 cells in a 69.0 um die, with 5.385 ns of setup slack (slow
+corner), 0.107 ns of hold slack (fast corner) and no violation, in about 105 s
+(`make flow`). The first synchroniser stages of enroll and tilt[1:0] are false
+paths.
 doc/sequencer_layout.png is its routed block.
 
 ## Planted faults
@@ -286,7 +377,7 @@ reruns the item it names, which must fail there and pass without it.
 | bias_replica_units | puf.toml | the bias replica keeps eight of its ten footer units, so each footer mirrors an eighth of the bench current (a figure that the model's precharge energy takes up) | footer_current row, bias bench at every corner (119 to 125 nA against at most 110) |
 | bias_switch_polarity | puf.toml | the series switch at ibias takes the inverted enable | bias_off_pin row (997 to 1004 nA against at most 1 nA) |
 | cap_plate_via | array.toml | both via3 of a cell's node stacks are drawn at Q's x, so QB's capacitor plate floats | LVS of the drawn array |
-| precharge_short | puf.toml | an off-by-one in the precharge count's compare, so PCH is high for 31 cycles | logic_bench row (196 failed checks) |
+| precharge_short | puf.toml | an off-by-one in the precharge count's compare, so PCH is high for 31 cycles | logic_bench row (5742 failed checks with the tilt modes) |
 
 Each one was run on a patched copy while it was built (`signoff sim` of its row,
 and `signoff run signoff/array.toml --only faults` for the layout fault); the
@@ -372,9 +463,12 @@ built.
   `make model-check RUNS=build/signoff/puf RUN_NAME="..."` reads the runs of a
   sign-off run instead of running both benches again.
 - A mismatch seed names a die only together with its netlist, because ngspice
-  draws each kit device's mismatch in netlist order. The readout and model
-  benches share one die a seed; the resolve, resolve_drawn, uniqueness and
-  reenroll benches each have dies of their own.
+  draws each kit device's mismatch in netlist order. Every deck, the macro and
+  the decks that the command benches write put the array first, so a change to
+  the periphery or the bench never moves a cell's draw (tests/test_netlist_order.py
+  fails on any device ahead of the array). The readout and model benches share
+  one die a seed, and so do the resolve and screening benches; the
+  resolve_drawn, uniqueness and reenroll benches each have dies of their own.
 - The resolve post writes cell_figures.txt in each run folder: a line a cell
   with its response, balancing-current bracket, noise sigma referred to the same
   injection, and flip probability. The cell tables of the decks are

@@ -277,6 +277,49 @@ drawn array, on 2026-12-23.
   can't be told apart from cut-off files. The flow script also reads the route
   log's last counts, and fails if the two disagree.
 
+## Screening mode
+
+- A plan that held only the tilted bitline at VSS from the end of eq would have
+  charged the other node before precharge: the word lines sit at the tilt rail
+  from the end of eq, and with the free bitline already precharged to VDDP its
+  access device conducts into a node that eq left at 0 V, so every cell would
+  start precharge with the tilt's own sign on it. Found on paper, before any
+  run. Fix: the sequencer holds both bitlines at VSS until the PCH rise and
+  releases only the free side there; the sense clock keeps SAE high while
+  either hold is high, so no sense latch pulls on a held bitline.
+- The first bitline precharge with three gate lines (BL precharge, BLB
+  precharge, equaliser), each toggling in every read, raised the readout
+  bench's energy at tt to 136.3 and 137.2 pJ (two samples, `signoff sim` of
+  readout on the work tree of 2026-12-25), with the read phase 42.5 to 43.4 pJ
+  against 39.7 pJ before: two more 29 fF wires switched in each of the sixteen
+  reads. Fix: one shared precharge gate as before, off while either hold is
+  high, and a minimum keeper PMOS on each bitline whose gate moves only in a
+  tilt, so the free side stays at VDDP while the shared gate is off.
+- The tilt block's replica count from the settling formula alone failed at ss.
+  FTG is still rising when eq ends (0.38 V at its end, at its bias only near
+  0.6 us), so the mirror's feed comes late, and a large replica first drains
+  WLL below its final value and then recovers slowly from below: 300 units
+  left WLL 5.2 mV low at the PCH rise at ss, 400 units 8.8 mV low, while 150
+  units left it 13 mV high at tt. Fix: 265 units, with errors of -3.1 to
+  +2.9 mV at the five corners (single runs of the tilt bench).
+- The tilt bench's reference pass measured over times held in vectors of the
+  first pass's plot, which `reset` removes, so the measure failed at ss. Fix:
+  the window is kept in control-language variables set before the second pass.
+- At ff and fs (85 C) the decoder's off word-line PMOS leak about 1.6 uA into
+  the tilt rail through the drivers' pull-downs, three times the replica's
+  current, so the tilt current at the corner itself is 4.6 nA at ff and 2.3 nA
+  at fs in bracket units. Tilt enrollments run at generation, at 1.8 V and
+  25 C, where every process corner gives 1.19 to 1.31 nA, so this is left as it
+  is; the model, which takes the corner's figure, stops on a tilt enrollment at
+  ff for every cell that no bisection step reversed, as its rule asks.
+- The sequencer's first tilt synchroniser went unseen by its testbench, which
+  moved the pin only well away from the sampling edge; a one-flop synchroniser
+  passed. Fix: the testbench also moves the pin just after the edge that
+  samples enroll. Icarus 13 needed several workarounds on the way (no output
+  arguments on functions, no unpacked-array task arguments, lost arguments of
+  forked automatic tasks, string parameters that do not pass down), each
+  replaced by plainer code.
+
 ## Model
 
 - The model bench's first enrollment of the macro and its per-cell resolve of
