@@ -9,8 +9,10 @@ mirrored bench current, and ramps the cell supply in eight header steps, so that
 each cell latches the decision that the mismatch of its own devices sets. The
 macro then serves one 16-bit row a clock cycle until the enroll request falls,
 and goes back to standby, where the array and the periphery sit behind PMOS
-headers clamped to VSS. A timed real-number model (rtl/puf_model.sv) stands in
-for the macro in chip simulations.
+headers clamped to VSS. A screening mode pushes every cell toward one response
+with a known current during precharge, so that the chip can mask the cells that
+follow it before it derives a key. A timed real-number model (rtl/puf_model.sv)
+stands in for the macro in chip simulations.
 
 ## Pins
 
@@ -20,6 +22,7 @@ for the macro in chip simulations.
 | rst_n | input | reset, active low, asserted asynchronously and released through a two-stage synchroniser |
 | enroll | input | enrollment request, asynchronous, held high through the read-out |
 | row_addr[3:0] | input | row to read, sampled on the falling clock edge |
+| tilt[1:0] | input | enrollment mode, asynchronous, taken when the enrollment starts: 00 normal, 01 toward 1, 10 toward 0, 11 as 00 |
 | ibias | input | 1 uA bench bias current, into the macro; open in standby |
 | VDD | supply | 1.8 V macro supply |
 | VSS | ground | |
@@ -70,6 +73,22 @@ the word is valid at most 8 ns later (2.86 ns at ss, 1.6 V, -20 C on the
 extracted array) and is held until the next read. A word captured at a rising
 edge while done is high is the row whose address was set up before the falling
 edge one and a half cycles earlier.
+
+In a tilt enrollment the sequencer also raises hold_bl and hold_blb from the end
+of eq (cycle 12). The held side (BLB toward 1, BL toward 0) stays at VSS to the
+end of precharge (cycle 64), the other side until the PCH rise (cycle 32), and
+every word line sits at the tilt rail in between. A cell whose balancing current
+lies below I_TILT_eff follows the tilt. Two tilt enrollments at 1.8 V and 25 C,
+one each way, mask every cell whose tilted responses differ and give each kept
+cell its reference bit. The chip stores the mask and the reference outside the
+macro.
+
+| Screening figure | Value | Source |
+|---|---|---|
+| I_TILT_eff at 1.8 V, 25 C, one access device, no mismatch (0.9 to 1.6 nA) | 1.19 to 1.31 nA over the five process corners | tilt bench, `signoff sim` on the work tree of 2026-12-25 |
+| WLL at the PCH rise against its settled value (within 10 mV) | -3.1 to +2.9 mV | same runs |
+| Held and free bitline at the end of a tilt precharge (within 5 mV) | 0.38 mV and 0.055 mV at worst, ss and ff | column bench, same day |
+| Extra supply current of the tilt block while a hold is high | 0.97 to 1.12 uA from VDDP | tilt bench |
 
 When enroll falls, rd_en, addr_q and done drop at the falling edge after the
 synchroniser sees it, and every other output reaches its standby level at the
