@@ -9,7 +9,7 @@ xarr pch ftg vddc wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl
 xhdr WAKE STEP0 STEP1 STEP2 STEP3 STEP4 STEP5 STEP6 STEP7 vddc vddp VDD VSS puf_header
 xbias IBIAS BIAS_EN FOOT_ON ftg VDD VSS puf_bias
 xpch PCH_EN pch vddp VSS puf_pchdrv
-xtilt HOLD_BL HOLD_BLB ftg wll vddp VDD VSS puf_tilt
+xtilt HOLD_BL HOLD_BLB ftg pch wll vddp VDD VSS puf_tilt
 
 * READ PATH
 xdec A0 A1 A2 A3 RD_EN wclk EQ wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 wll vddp VSS puf_decoder

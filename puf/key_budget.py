@@ -75,6 +75,35 @@ def least_t(n, p, target=TARGET):
     raise BudgetError(f"no t up to {n} meets {target}")
 
 
+def rate_upper_bound(errors, trials, confidence=0.95):
+    """Clopper-Pearson upper limit of an error probability from errors seen in trials: the p
+    at which seeing at most that many errors has probability 1 - confidence."""
+    errors = _whole(errors, "errors")
+    trials = _whole(trials, "trials", 1)
+    confidence = _target(confidence)
+    if errors > trials:
+        raise BudgetError(f"{errors} errors exceed {trials} trials")
+    if errors == trials:
+        return 1.0
+    low, high = errors / trials, 1.0
+    for _ in range(100):
+        middle = (low + high) / 2
+        if _at_most(trials, middle, errors) > 1 - confidence:
+            low = middle
+        else:
+            high = middle
+    return high
+
+
+def _at_most(n, p, k):
+    """P[Binomial(n, p) <= k], summed over its k + 1 terms in log space."""
+    log_p, log_q = math.log(p), math.log1p(-p)
+    logs = [math.lgamma(n + 1) - math.lgamma(i + 1) - math.lgamma(n - i + 1) + i * log_p + (n - i) * log_q
+            for i in range(k + 1)]
+    top = max(logs)
+    return min(1.0, math.exp(top) * math.fsum(math.exp(value - top) for value in logs))
+
+
 # MIN-ENTROPY
 
 def min_entropy(q):

@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-from puf import poisson_binomial
+from puf import key_budget, poisson_binomial
 from puf.resolve_files import CELLS, COLUMNS, CellTable, check_cell_figures, read_cell_figures, read_cells
 
 CORNERS = ("tt", "ss", "ff", "sf", "fs")
@@ -215,6 +215,13 @@ class CornerScreening:
         """Error probability of a kept cell, environmental and noise, pooled over the dies."""
         errors = self.flips_kept + math.fsum(die.noise_kept for die in self.dies)
         return errors / self.kept_cells
+
+    @property
+    def error_rate_upper(self):
+        """One-sided 95% upper limit of that rate: the Clopper-Pearson limit of the environmental
+        errors over the kept cells, plus the expected noise flips a kept cell."""
+        noise = math.fsum(die.noise_kept for die in self.dies) / self.kept_cells
+        return min(1.0, key_budget.rate_upper_bound(self.flips_kept, self.kept_cells) + noise)
 
 
 def pool_corner(corner, dies):

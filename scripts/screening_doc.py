@@ -40,6 +40,12 @@ def key_figures(corners):
     return worst, least, ones, key_budget.key_budget(worst.error_rate, least, ones)
 
 
+def bounded_figures(corners, least, ones):
+    """The corner with the highest 95% upper limit of its rate, and the budget at that limit."""
+    bounded = max(corners, key=lambda corner: corner.error_rate_upper)
+    return bounded, key_budget.key_budget(bounded.error_rate_upper, least, ones)
+
+
 # TABLES
 
 def corner_table(corners):
@@ -183,11 +189,27 @@ def format_note(corners, record, run):
         "",
     ]
     lines += budget_table(worst, least, ones, budget, corners)
+    bounded, bound_budget = bounded_figures(corners, least, ones)
     lines += [
         "",
         "The min-entropy of a kept cell is -log2 of the larger of the fractions of ones and zeros among the "
         "kept reference bits of every die, and the entropy left is the least kept cells of any die times it, "
         "less 8t.",
+        "",
+        f"A record of {dies} dies a corner bounds no tail by itself, so the key extractor takes t at the "
+        "one-sided 95% upper limit of the rate instead: the Clopper-Pearson limit of the environmental errors "
+        "over the kept cells of a corner, plus its expected noise flips.",
+        "",
+        f"Figures of run {run}:",
+        "",
+        "| Figure | Value |",
+        "|---|---|",
+        f"| Corner with the highest upper limit | {bounded.corner} |",
+        f"| Environmental errors among its kept cells | {bounded.flips_kept} of {bounded.kept_cells} |",
+        f"| Upper limit of the kept-cell error rate | {_percent(bounded.error_rate_upper)} |",
+        f"| t for 1e-9 at that limit, BCH code of length {key_budget.LENGTH} | {bound_budget.t} |",
+        f"| Probability of more than t errors at that limit | {bound_budget.tail:.3g} |",
+        f"| Min-entropy left after 8t at that limit | {bound_budget.entropy_left:.1f} bits |",
         "",
         "## Dies",
         "",
@@ -230,8 +252,11 @@ def main(argv=None):
     out.parent.mkdir(parents=True, exist_ok=True)
     out.write_text(note)
     worst, least, ones, budget = key_figures(corners)
+    bounded, bound_budget = bounded_figures(corners, least, ones)
     print(f"worst corner {worst.corner}, kept-cell error rate {_percent(worst.error_rate)}, t = {budget.t}, "
-          f"entropy left {budget.entropy_left:.1f} bits")
+          f"entropy left {budget.entropy_left:.1f} bits; at the 95% upper limit "
+          f"{_percent(bounded.error_rate_upper)} ({bounded.corner}), t = {bound_budget.t}, "
+          f"entropy left {bound_budget.entropy_left:.1f} bits")
     return 0
 
 

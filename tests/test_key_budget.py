@@ -133,3 +133,32 @@ def test_command_line_refuses_garbled_input(arguments):
     assert result.returncode == 1
     assert result.stdout == ""
     assert "key_budget:" in result.stderr
+
+
+# UPPER LIMIT OF A RATE
+
+def test_upper_limit_with_no_error_is_the_exact_one():
+    # With no error the limit solves (1 - p)^n = 1 - confidence.
+    assert kb.rate_upper_bound(0, 100) == pytest.approx(1 - 0.05 ** (1 / 100), rel=1e-9)
+    assert kb.rate_upper_bound(0, 9000) == pytest.approx(3.33e-4, rel=0.01)
+
+
+def test_upper_limit_of_one_in_ten_is_the_tabled_value():
+    # The two-sided 95% Clopper-Pearson table gives 0.445 for one error in ten trials, the
+    # one-sided limit at 97.5%. At one-sided 95% the limit solves (1-p)^10 + 10 p (1-p)^9 = 0.05.
+    assert kb.rate_upper_bound(1, 10, 0.975) == pytest.approx(0.4450, abs=5e-4)
+    p = kb.rate_upper_bound(1, 10)
+    assert (1 - p) ** 10 + 10 * p * (1 - p) ** 9 == pytest.approx(0.05, rel=1e-6)
+    assert kb.rate_upper_bound(1, 10, 0.99) > p
+
+
+def test_upper_limit_lies_above_the_rate_seen():
+    assert kb.rate_upper_bound(5, 1000) > 5 / 1000
+    assert kb.rate_upper_bound(10, 10) == 1.0
+
+
+@pytest.mark.parametrize("errors, trials, confidence", [(11, 10, 0.95), (-1, 10, 0.95), (1, 0, 0.95),
+                                                        (1, 10, 1.0), (1, 10, 0.0), (1.5, 10, 0.95)])
+def test_garbled_upper_limit_inputs_fail(errors, trials, confidence):
+    with pytest.raises(kb.BudgetError):
+        kb.rate_upper_bound(errors, trials, confidence)

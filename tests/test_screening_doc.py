@@ -57,6 +57,9 @@ def test_note_of_the_small_record(tmp_path):
     assert "- tt seed 1: masked with the bracket above I_TILT_eff, (1, 0)" in text
     assert "- tt seed 1: kept with the bracket below I_TILT_eff, (1, 5)" in text
     assert "1 of the masked cells read 0 under the tilt toward 1" in text
+    # The 95% limit of 3 errors in 485 kept cells is 1.591%, plus 0.2219 / 485 of noise.
+    assert table["Upper limit of the kept-cell error rate"].endswith("| 1.637% |")
+    assert table["Environmental errors among its kept cells"].endswith("| 3 of 485 |")
 
 
 def test_every_table_names_the_run(tmp_path):
@@ -65,7 +68,7 @@ def test_every_table_names_the_run(tmp_path):
     lines = out.read_text().splitlines()
     headers = [index for index, line in enumerate(lines)
                if line.startswith("| ") and lines[index + 1].startswith("|---")]
-    assert len(headers) == 4
+    assert len(headers) == 5
     for index in headers:
         assert lines[index - 2].startswith(f"Figures of run {RUN}")
 

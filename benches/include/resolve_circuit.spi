@@ -51,7 +51,7 @@ xmout ibias ibias_ref vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd
 xhdr wake step0 step1 step2 step3 step4 step5 step6 step7 vddc vddp vdd 0 puf_header
 xbias ibias bias_en foot_on ftg vdd 0 puf_bias
 xpch pch_en pch vddp 0 puf_pchdrv
-xtilt hold_bl hold_blb ftg wll vddp vdd 0 puf_tilt
+xtilt hold_bl hold_blb ftg pch wll vddp vdd 0 puf_tilt
 xdec addr addr addr addr rd_en clk eq wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 wll vddp 0 puf_decoder
 xpre clk rd_en eq hold_bl hold_blb bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 bl8 bl9 bl10 bl11 bl12 bl13 bl14 bl15 blb0 blb1 blb2 blb3 blb4 blb5 blb6 blb7 blb8 blb9 blb10 blb11 blb12 blb13 blb14 blb15 vddp 0 puf_blpre
 

@@ -187,13 +187,18 @@ Every tilt figure is in the bracket units of the resolve bench, a floating
 current from QB to Q. A current sunk from one node is worth half of itself in
 those units, so I_TILT_eff = I_sunk / 2.
 
-- puf_tilt makes the tilt rail. 265 diode-connected replicas of the access
+- puf_tilt makes the tilt rail. 330 diode-connected replicas of the access
   device (each its own w=0.42 l=1.5 instance, because the kit scales its corner
-  shift of Vth with 1/w) are fed by a 1:1 PMOS mirror on VDDP from five footer
-  units on FTG, about 0.53 uA at tt, which sets I_sunk to 2.4 nA. A 20 um NMOS
-  switch holds WLL at VSS outside a tilt, in standby and in reset, with its gate
-  driver on VDD. The word lines fall onto WLL at the end of eq, so WLL settles
-  from above, and it is within 10 mV of its settled value at the PCH rise.
+  shift of Vth with 1/w) are fed through a 4:1 PMOS mirror on VDDP from twenty
+  footer units on FTG, about 0.5 uA at tt. A 20 um NMOS switch holds WLL at VSS
+  outside a tilt, in standby and in reset, with its gate driver on VDD. The word
+  lines fall onto WLL at the end of eq, so WLL settles from above, and it is
+  within 10 mV of its settled value at the PCH rise.
+- At the PCH rise the cell nodes jump by about 1 V and lift WLL through the 512
+  access gates, by 35 to 47 mV at the five corners, just as the cells decide.
+  In a tilt, NAND(PCH, tilt) falls at the same edge and pulls WLL back through a
+  65 fF MIM capacitor, so that the first 200 ns of precharge see WLL within
+  7 mV of its settled value.
 - puf_decoder's word-line pull-downs end on WLL.
 - puf_blpre clears each bitline with eq or with its own hold. The shared
   precharge and equaliser gate is off while either hold is high, and a minimum
