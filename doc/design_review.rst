@@ -241,7 +241,10 @@ identifiers are those of the review.
      - High
      - Every tilt figure is in bracket units, I_TILT_eff = I_sunk / 2, with the
        sunk current named as such. The window is 0.9 to 1.6 nA at 1.8 V and
-       25 C of every process corner.
+       25 C of every process corner. The tilt bench's access drains step to
+       the cell node's precharge level at the PCH rise, as in the array, and
+       puf_tilt cancels the kick that this gives WLL (failure notes, Screening
+       mode).
      - The tilt bench prints i_sunk_na and i_tilt_eff_na at every corner (rows
        tilt_current and wll_settled); the screening bench prints the mask beside
        the cells that the bisection brackets below I_TILT_eff; a model test

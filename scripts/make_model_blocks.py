@@ -48,7 +48,8 @@ def array_line(lines):
 
 
 def variant(lines, name, rows):
-    """puf_macro with the array replaced by its wire loads and the first `rows` rows."""
+    """puf_macro with the array replaced by its wire loads and the first `rows` rows, which
+    come last."""
     index, nets = array_line(lines)
     shared, word_lines, bit_lines, supplies = nets[:3], nets[3:3 + ROWS], nets[3 + ROWS:-2], nets[-2:]
     body = [f"xwa {' '.join(nets[:-2])} {supplies[1]} puf_array_wires"]
@@ -56,7 +57,15 @@ def variant(lines, name, rows):
     header = lines[0].split()
     if header[:2] != [".subckt", "puf_macro"]:
         raise BlockError(f"{MACRO.name} does not begin with '.subckt puf_macro'")
-    return [" ".join([".subckt", name] + header[2:])] + lines[1:index] + body + lines[index + 1:]
+    # The row goes after the periphery: the two block runs then draw the same mismatch for
+    # every periphery device, and their difference holds the row's charge alone.
+    first = index
+    while first > 1 and lines[first - 1].startswith("*"):
+        first -= 1
+    rest = lines[1:first] + lines[index + 1:]
+    body = ["* ROWS AND ARRAY LINE LOADS"] + body + [""]
+    end = len(rest) - 1 - rest[::-1].index(".ends")
+    return [" ".join([".subckt", name] + header[2:])] + rest[:end] + body + rest[end:]
 
 
 def blocks(text):

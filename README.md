@@ -207,15 +207,18 @@ those units, so I_TILT_eff = I_sunk / 2.
 - puf_senseclk keeps SAE high while either hold is high, so no sense latch pulls
   on a held bitline.
 
-Single runs on the work tree of 2026-12-25 (`signoff sim`, no mismatch):
+Single runs on the work tree of 2026-12-25 at commit 536c91c (`signoff sim`,
+no mismatch):
 
 | Bench | Figure | tt | ss | ff | sf | fs |
 |---|---|---|---|---|---|---|
-| tilt | I_TILT_eff at 1.8 V, 25 C (0.9 to 1.6 nA) | 1.201 | 1.205 | 1.309 | 1.225 | 1.194 |
-| tilt | WLL at the PCH rise against settled (within 10 mV) | +2.86 | -3.14 | -0.10 | +1.72 | -0.39 |
-| tilt | I_TILT_eff at the corner itself, nA | 1.201 | 1.097 | 4.585 | 1.127 | 2.301 |
-| column | held bitline at the end of a tilt precharge (below 5 mV) | | 0.10 | 0.38 | | |
-| column | free bitline below VDDP there (within 5 mV) | | 0.055 | 0.013 | | |
+| tilt | I_TILT_eff at 1.8 V, 25 C (0.9 to 1.6 nA) | 1.110 | 1.134 | 1.191 | 1.133 | 1.103 |
+| tilt | WLL at the PCH rise against settled (within 10 mV) | +6.19 | +0.85 | -0.05 | +4.57 | +1.18 |
+| tilt | WLL over the first 200 ns of precharge against settled, mV | +1.09 | -6.98 | +2.45 | -0.21 | -0.26 |
+| tilt | I_TILT_eff at the corner itself, nA | 1.110 | 0.970 | 4.297 | 0.986 | 2.193 |
+| tilt | word line falling through the WLL switch in a read, ns | 0.341 | 0.406 | 0.326 | 0.349 | 0.372 |
+| column | held bitline at the end of a tilt precharge (below 5 mV) | | 0.072 | 0.327 | | |
+| column | free bitline below VDDP there (within 5 mV) | | 0.003 | 0.034 | | |
 
 At 85 C the decoder's off word-line PMOS leak about 1.6 uA into WLL, so the tilt
 at ff and fs conditions is two to four times the window. Tilt enrollments run at
@@ -274,8 +277,10 @@ seed:
 - Two block runs of the macro's own periphery, one with a single schematic row
   and one with none (benches/include/model_blocks.spi, generated from
   cells/puf_macro.spice), run precharge and ramp with the clock held, read row 0
-  twice and end in standby. Each phase of the macro is the bare periphery plus
-  sixteen times one row's share, and a cell's precharge charge and current are
+  twice and end in standby. The row comes after the periphery there, so both
+  runs draw the same periphery mismatch and their difference, taken sixteen
+  times, holds the row's charge alone. Each phase of the macro is the bare
+  periphery plus sixteen times one row's share, and a cell's precharge charge and current are
   a sixteenth of the row's share in precharge. The standby figure there is the
   current in the microsecond after an enrollment, which still falls; the
   settled standby figure is the standby bench's.
@@ -347,7 +352,7 @@ and the `logic` command bench runs for the rows logic_bench and logic_reset:
   pin moved during an enrollment, which only the next one follows. It checks
   hold_bl and hold_blb cycle by cycle against the package, every other control
   edge by edge against a normal enrollment, and each cell's tilted decision
-  against the model's rule. It makes 14071 checks.
+  against the model's rule. It makes 14090 checks.
 - tb/puf_reset_tb.sv asserts reset at 19 points across every phase, at two
   offsets from the clock edge and for three lengths, and drops enroll at the
   same points. It counts any unknown output after the first reset, and any

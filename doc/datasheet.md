@@ -85,10 +85,11 @@ macro.
 
 | Screening figure | Value | Source |
 |---|---|---|
-| I_TILT_eff at 1.8 V, 25 C, one access device, no mismatch (0.9 to 1.6 nA) | 1.19 to 1.31 nA over the five process corners | tilt bench, `signoff sim` on the work tree of 2026-12-25 |
-| WLL at the PCH rise against its settled value (within 10 mV) | -3.1 to +2.9 mV | same runs |
-| Held and free bitline at the end of a tilt precharge (within 5 mV) | 0.38 mV and 0.055 mV at worst, ss and ff | column bench, same day |
-| Extra supply current of the tilt block while a hold is high | 0.97 to 1.12 uA from VDDP | tilt bench |
+| I_TILT_eff at 1.8 V, 25 C, one access device, no mismatch (0.9 to 1.6 nA) | 1.10 to 1.19 nA over the five process corners | tilt bench, `signoff sim` at commit 536c91c |
+| WLL at the PCH rise against its settled value (within 10 mV) | -0.05 to +6.2 mV | same runs |
+| WLL over the first 200 ns of precharge against its settled value | -7.0 to +2.5 mV | same runs |
+| Held and free bitline at the end of a tilt precharge (within 5 mV) | 0.33 mV and 0.034 mV at worst, ss and ff | column bench, same commit |
+| Extra supply current of the tilt block while a hold is high | 2.4 to 2.8 uA from VDDP | tilt bench |
 
 When enroll falls, rd_en, addr_q and done drop at the falling edge after the
 synchroniser sees it, and every other output reaches its standby level at the

@@ -300,18 +300,52 @@ drawn array, on 2026-12-23.
   0.6 us), so the mirror's feed comes late, and a large replica first drains
   WLL below its final value and then recovers slowly from below: 300 units
   left WLL 5.2 mV low at the PCH rise at ss, 400 units 8.8 mV low, while 150
-  units left it 13 mV high at tt. Fix: 265 units, with errors of -3.1 to
-  +2.9 mV at the five corners (single runs of the tilt bench).
+  units left it 13 mV high at tt (five feed units, single runs of the tilt
+  bench). The count was then set with the feed (below): 330 units on a
+  twenty-unit feed leave -0.05 to +6.2 mV at the five corners.
+- The tilt bench first held the access devices' drains at 0.85 V. In the array
+  the cell nodes sit at 1.18 to 1.37 V at the middle of precharge (resolve at
+  tt, mismatch seed 1), where the access device sinks about a fifth more. Fix:
+  the bench's drains sit at VDD less 0.53 V.
+- With five feed units the tilt followed their own mismatch: eight mismatch
+  samples of the tilt bench at tt gave 0.88 to 1.84 nA for a nominal 1.12 nA
+  (four units). Fix: twenty feed units through a 4:1 PMOS mirror, which halves
+  the spread. The FTG reference's own error moves the cells' footers with the
+  feed, so it does not enter the ratio of tilt to balancing current.
+- The tilt in the array was far above the tilt bench's figure. The screening
+  bench measured 1.39 to 1.84 nA a die (half the mean current of the sixteen
+  diagonal cells' tilted access devices at the middle of precharge) where the
+  bench gave 1.11 nA, and masked cells whose bisection bracket lay wholly above
+  it. A run of the screening deck at tt without mismatch showed the cause: WLL
+  jumps from 414 mV to 474 mV at the PCH rise, because the cell nodes rise by
+  about 1 V there and couple into the word lines through the 512 access gates,
+  and WLL then settles back over hundreds of ns, while the cells decide. The
+  bench could not see it, since its drains sat at a fixed level. Fix: the bench
+  steps its drains at the PCH rise (a kick of 35 to 47 mV at the five corners,
+  13 to 28 mV on average over the first 200 ns), and puf_tilt couples
+  NAND(PCH, tilt) to WLL through a 65 fF MIM capacitor, which brings that
+  average to -7.0 to +2.5 mV. The screening runs of each step:
+
+  | Tilt block | Run | Kept, least of the dies | Masked cells with the bracket above I_TILT_eff |
+  |---|---|---|---|
+  | five feed units, no compensation | `make screening` on 69fae99, 8 dies a corner | 211 (ff) | 2 to 20 a die |
+  | sixteen feed units, no compensation | `make screening` on 85d6c43, 8 dies a corner | 214 (ff) | 3 to 17 a die at tt |
+  | twenty feed units, compensation | `signoff sim` of screening at tt, 2 dies, work tree of 2026-12-25 | 237 | 0 |
+
+  No kept cell flipped against its reference in either whole record (0 of
+  8998 and 0 of 9103 kept cells). The record of the last step is
+  doc/screening.md.
 - The tilt bench's reference pass measured over times held in vectors of the
   first pass's plot, which `reset` removes, so the measure failed at ss. Fix:
   the window is kept in control-language variables set before the second pass.
 - At ff and fs (85 C) the decoder's off word-line PMOS leak about 1.6 uA into
-  the tilt rail through the drivers' pull-downs, three times the replica's
-  current, so the tilt current at the corner itself is 4.6 nA at ff and 2.3 nA
-  at fs in bracket units. Tilt enrollments run at generation, at 1.8 V and
-  25 C, where every process corner gives 1.19 to 1.31 nA, so this is left as it
-  is; the model, which takes the corner's figure, stops on a tilt enrollment at
-  ff for every cell that no bisection step reversed, as its rule asks.
+  the tilt rail through the drivers' pull-downs, more than the replica's own
+  feed, so the tilt current at the corner itself is 4.3 nA at ff and 2.2 nA at
+  fs in bracket units. Tilt enrollments run at generation, at 1.8 V and 25 C,
+  where every process corner gives 1.10 to 1.19 nA, so this is left as it is.
+  The model, which takes the corner's figure, stops on a tilt enrollment at ff
+  and fs for every cell that no bisection step reversed, as its rule asks, so
+  the logic bench holds the holds of its fs die low.
 - The sequencer's first tilt synchroniser went unseen by its testbench, which
   moved the pin only well away from the sampling edge; a one-flop synchroniser
   passed. Fix: the testbench also moves the pin just after the edge that
@@ -321,6 +355,16 @@ drawn array, on 2026-12-23.
   replaced by plainer code.
 
 ## Model
+
+- After the array moved to the front of every netlist, the model bench's two
+  block runs (the bare periphery, and the periphery with one row) drew
+  different periphery mismatch, since the row's devices came first in one of
+  them. Their difference, taken sixteen times, then carried periphery noise:
+  the model's phase currents swung between samples (wake 3.7 uA against
+  -0.54 uA at tt) and its enrollment energy missed the transistors by 9.3% to
+  11.3% at tt and 0.7% to 14.3% at fs (`signoff sim` of the model bench, tt
+  and fs, two samples, work tree of 2026-12-25). Fix: in the block variants
+  the row follows the periphery, so both runs draw the same periphery.
 
 - The model bench's first enrollment of the macro and its per-cell resolve of
   the drawn array, at the same seed, disagreed in 122 and 127 of 256 cells (tt,
