@@ -32,6 +32,20 @@ mask its unstable cells before it derives a key from the rest.
 
 ## Results
 
+`.ci/run` on a clean clone of commit 0ce8556 (2026-12-25), with the screening
+mode, ended with exit 0 after 4698 s, over the 50-minute target: array.toml
+gave SIGNOFF PASS, and puf.toml SIGNOFF OPEN with 36 of 37 spec items and 3 of 3
+faults passed, the loop gain row open as out of reach (1.59 to 2.90). In that
+run the energy was 133.0 and 135.3 pJ at tt (0.3 pJ over the 135 pJ design
+target, under the specification's 150 pJ), every corner read 0 bits wrong, the
+model's energy lay within 0.6% to 19.2% of the transistors, environmental flips
+reached 1.17% at worst, uniqueness was 49.5%, the row read 2.85 ns at ss, the
+standby current 1.88 nA at ff, and every screening row was met (tilt current
+1.10 to 1.19 nA, WLL within 6.2 mV, bitlines within 0.33 mV, 237 and 242 cells
+kept at tt, no kept cell off its reference). The table below is that of the
+earlier run on e5a56b1, before the screening mode and the netlist reordering,
+which changed every die's response once.
+
 The figures below come from `.ci/run` on a clean clone of commit e5a56b1 on
 2026-12-24 (`signoff run signoff/puf.toml`, SIGNOFF OPEN, 29 of 30 spec items
 and 3 of 3 faults passed, the loop gain row on the pending list as out of
@@ -128,6 +142,8 @@ Recorded runs outside CI:
   `scripts/datasheet_table.py` (the table of doc/datasheet.md), from a
   sign-off folder.
 - `make flow`: the sequencer's flow bench into build/flow.
+- `make screening` (doc/screening.md) and `make normal-mode`
+  (doc/normal_mode.md), in the section Screening mode.
 
 The noise-flip estimate follows each cell's own decision. A four-step
 bisection from 0.3 nA brackets the constant differential current at Q and QB
@@ -237,10 +253,23 @@ process and writes doc/screening.md, with the error rate of a kept cell at the
 worst corner, the t of a length-255 BCH code for a failure rate of 1e-9 and the
 min-entropy left after 8t (puf/key_budget.py, `python3 -m puf.key_budget`).
 
+`make screening` on commit 536c91c (doc/screening.md, 8 dies at each of the
+five corners' processes) kept at least 235 cells a die (237 to 242 on average
+at each corner) and masked 12 to 21. No
+kept cell of the 40 dies flipped against its reference bit in the normal
+enrollment at its corner (0 of 9,607 kept cells), where 19 of all 10,240 cells
+did. The one-sided 95% upper limit of the kept-cell error rate is 0.158% at the
+worst corner (ff, 0 of 1,897), inside the key budget's 0.3%, so a length-255
+BCH code needs t = 8 for a failure rate of 1e-9, and the kept cells less the
+64 syndrome bits hold 155.3 bits of min-entropy. The key extractor will use
+the tilt as built (I_TILT_eff 1.10 to 1.19 nA at 1.8 V and 25 C without
+mismatch, 1.17 to 1.87 nA measured a die with mismatch) and t = 8.
+
 The reenroll bench also enrolls normally after a reset in the middle of a tilt
 precharge (row reset_tilt_errors), and `make normal-mode` (doc/normal_mode.md)
 runs the resolve bench at tt over eight seeds with and without the screening
-devices.
+devices. On commit 69fae99, before the tilt block's kick compensation and its
+larger feed, 0 of 2,048 responses differed.
 
 ## Model
 

@@ -90,6 +90,10 @@ macro.
 | WLL over the first 200 ns of precharge against its settled value | -7.0 to +2.5 mV | same runs |
 | Held and free bitline at the end of a tilt precharge (within 5 mV) | 0.33 mV and 0.034 mV at worst, ss and ff | column bench, same commit |
 | Extra supply current of the tilt block while a hold is high | 2.4 to 2.8 uA from VDDP | tilt bench |
+| Cells kept a die, two tilt enrollments at 1.8 V, 25 C | at least 235 of 256 | `make screening` on commit 536c91c, 8 dies at each corner's process |
+| Kept cells that flip against their reference in a normal enrollment at the corner | 0 of 9,607 | same record |
+| Kept-cell error rate, one-sided 95% upper limit at the worst corner | 0.158% (ff) | same record |
+| t of a length-255 BCH code for a key failure rate of 1e-9, and min-entropy left after 8t | 8, 155.3 bits | same record (doc/screening.md) |
 
 When enroll falls, rd_en, addr_q and done drop at the falling edge after the
 synchroniser sees it, and every other output reaches its standby level at the

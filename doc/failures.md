@@ -356,6 +356,13 @@ drawn array, on 2026-12-23.
 
 ## Model
 
+- The model bench scales one schematic row's share by sixteen, so one row's
+  own decisions weigh on the whole enrollment. In the CI run on a clean clone
+  of 0ce8556 every second sample missed the transistors by more (12.7% to
+  19.2% at tt, ff, sf and ss) than the first (0.6% to 4.5%), close to the
+  row's 20%. Not mended yet: a block run with more rows, or the row share
+  taken as the mean of several rows, would narrow it at some CPU cost.
+
 - After the array moved to the front of every netlist, the model bench's two
   block runs (the bare periphery, and the periphery with one row) drew
   different periphery mismatch, since the row's devices came first in one of
