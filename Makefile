@@ -23,7 +23,7 @@ setup:
 check: setup rtl layout test signoff pending
 
 # RTL
-rtl: $(SIM)/puf_seq_cosim.vvp $(SIM)/puf_seq_tb.vvp $(SIM)/puf_model_tb.vvp $(SIM)/puf_logic_tb.vvp $(SIM)/puf_reset_tb.vvp
+rtl: $(SIM)/puf_seq_cosim.vvp $(SIM)/puf_seq_tb.vvp $(SIM)/puf_model_tb.vvp $(SIM)/puf_logic_tb.vvp $(SIM)/puf_order_tb.vvp $(SIM)/puf_reset_tb.vvp
 
 $(SIM)/puf_seq_cosim.vvp: rtl/puf_pkg.sv rtl/puf_seq.sv tb/puf_seq_cosim.sv
 	mkdir -p $(SIM)
@@ -40,6 +40,10 @@ $(SIM)/puf_reset_tb.vvp: rtl/puf_pkg.sv rtl/puf_seq.sv tb/puf_reset_tb.sv
 $(SIM)/puf_logic_tb.vvp: rtl/puf_pkg.sv rtl/puf_seq.sv rtl/puf_model.sv tb/puf_logic_tb.sv
 	mkdir -p $(SIM)
 	iverilog -g2012 -o $@ $^
+
+$(SIM)/puf_order_tb.vvp: rtl/puf_pkg.sv rtl/puf_seq.sv rtl/puf_model.sv tb/puf_order_tb.sv
+	mkdir -p $(SIM)
+	iverilog -g2012 -s puf_order_tb -o $@ $^
 
 # MODEL
 # The macro model under the sequencer. PARAMS names its parameter file and SEED
@@ -92,9 +96,10 @@ pictures: layout
 # TESTS
 test: logic pytest
 
-logic: $(SIM)/puf_seq_tb.vvp $(SIM)/puf_logic_tb.vvp $(SIM)/puf_reset_tb.vvp
+logic: $(SIM)/puf_seq_tb.vvp $(SIM)/puf_logic_tb.vvp $(SIM)/puf_order_tb.vvp $(SIM)/puf_reset_tb.vvp
 	vvp -n $(SIM)/puf_seq_tb.vvp
 	vvp -n $(SIM)/puf_logic_tb.vvp
+	vvp -n $(SIM)/puf_order_tb.vvp
 	vvp -n $(SIM)/puf_reset_tb.vvp
 	verilator --lint-only -Wall rtl/puf_pkg.sv rtl/puf_seq.sv --top-module puf_seq
 

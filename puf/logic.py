@@ -27,12 +27,14 @@ class Testbench:
 
 TESTBENCHES = (
     Testbench("puf_logic_tb", SEQUENCER + ("rtl/puf_model.sv", "tb/puf_logic_tb.sv"), "checks", "failures"),
+    Testbench("puf_order_tb", SEQUENCER + ("rtl/puf_model.sv", "tb/puf_order_tb.sv"), "checks", "order_failures"),
     Testbench("puf_reset_tb", SEQUENCER + ("tb/puf_reset_tb.sv",), "cases", "reset_unknowns"),
 )
 
 
 # SUMMARY LINE
-# "puf_logic_tb: 2720 checks, 0 failures" or "puf_reset_tb: 74 cases, 0 reset_unknowns"
+# "puf_logic_tb: 2720 checks, 0 failures", "puf_order_tb: 767 checks, 0 order_failures"
+# or "puf_reset_tb: 74 cases, 0 reset_unknowns"
 
 def read_summary(testbench, text, status):
     """The figure of one finished run of a testbench, from its output and exit status."""

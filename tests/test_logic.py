@@ -7,7 +7,7 @@ from puf import logic
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "logic"
-LOGIC, RESET = logic.TESTBENCHES
+LOGIC, ORDER, RESET = logic.TESTBENCHES
 
 
 def summary(testbench, name, status):
@@ -29,17 +29,26 @@ def icarus():
 
 def test_clean_runs_give_zero():
     assert summary(LOGIC, "logic_pass.log", 0) == 0
+    assert summary(ORDER, "order_pass.log", 0) == 0
     assert summary(RESET, "reset_pass.log", 0) == 0
 
 
 def test_misses_give_their_count():
     assert summary(LOGIC, "logic_misses.log", logic.MISSES_STATUS) == 192
+    assert summary(ORDER, "order_misses.log", logic.MISSES_STATUS) == 478
     assert summary(RESET, "reset_misses.log", logic.MISSES_STATUS) == 170
 
 
-def test_one_testbench_does_not_read_the_other_line():
+@pytest.mark.parametrize("testbench, name", [(RESET, "logic_pass.log"), (LOGIC, "order_pass.log"),
+                                             (ORDER, "logic_pass.log")])
+def test_one_testbench_does_not_read_another_line(testbench, name):
     with pytest.raises(logic.LogicError, match="no summary"):
-        summary(RESET, "logic_pass.log", 0)
+        summary(testbench, name, 0)
+
+
+def test_order_summary_with_the_figure_of_another_testbench_fails():
+    with pytest.raises(logic.LogicError, match="garbled"):
+        logic.read_summary(ORDER, "puf_order_tb: 767 checks, 0 failures\n", 0)
 
 
 # BROKEN OUTPUTS
