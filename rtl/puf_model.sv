@@ -1,4 +1,6 @@
 // Timed real-number model of the PUF macro, driven by the sequencer's outputs.
+// The outputs of one clock edge may reach it in any order, each at most T_SKEW
+// after that edge of clk.
 `timescale 1ns / 1ps
 
 module puf_model
@@ -7,7 +9,8 @@ module puf_model
   parameter string       PARAMS = "model/params_tt_seed1.txt",
   parameter int unsigned SEED   = 1,
   parameter bit          NOISE  = 1'b1,
-  parameter real         T_READ = 2.9  // ns, clock edge to valid word at ss
+  parameter real         T_READ = 2.9,  // ns, clock edge to valid word at ss
+  parameter real         T_SKEW = 5.0   // ns, latest arrival of a control after its clock edge, a quarter cycle
 )(
   input  logic        clk,
   input  logic        wake,
@@ -248,7 +251,9 @@ module puf_model
   // TILT FROM THE HOLDS
   // toward as for decide, or -2 with the reason in why where the holds show
   // no mode. A hold that moves at the PCH rise or fall itself may reach the
-  // model before or after PCH does, so only a move strictly inside counts.
+  // model up to T_SKEW before or after PCH does, so the holds are taken as
+  // they stand T_SKEW after the PCH rise, and only a move between then and
+  // T_SKEW before the PCH fall counts.
   task automatic tilt_of_holds(output int toward, output string why);
     why = "";
     case (holds_at_rise)
@@ -260,7 +265,7 @@ module puf_model
         why = $sformatf("hold_bl and hold_blb were %b while PCH was high", holds_at_rise);
       end
     endcase
-    if (holds_moved >= 0.0 && holds_moved < $realtime) begin
+    if (holds_moved >= 0.0 && holds_moved < $realtime - T_SKEW) begin
       toward = -2;
       why = $sformatf("hold_bl or hold_blb changed at %0.1f ns while PCH was high", holds_moved);
     end
@@ -271,6 +276,14 @@ module puf_model
       cells[row] = 'x;
       drawn[row] = 'x;
     end
+  endtask
+
+  // Standby and eq, which empties Q and QB in the wake phase, clear the cells;
+  // nothing else does.
+  task automatic clear();
+    forget();
+    warned = 1'b0;
+    decided = 1'b0;
   endtask
 
   task automatic undecided(input string why);
@@ -287,6 +300,19 @@ module puf_model
     if (step[0] === 1'b1) return PHASE_RAMP;
     if (pch === 1'b1)     return PHASE_PRECHARGE;
     return PHASE_WAKE;
+  endfunction
+
+  // The phase moves on along the sequence, or to standby when wake falls. A pin
+  // pattern that points back is a moment between two outputs of one clock
+  // edge (PCH low before the first step rises, foot_on low before wake falls),
+  // and the phase stays. The one step back is from read to latch, where rd_en
+  // falls half a cycle ahead of standby.
+  function automatic phase_t next_phase();
+    phase_t pins;
+    pins = pin_phase();
+    if (pins == PHASE_STANDBY || phase == PHASE_STANDBY || pins > phase) return pins;
+    if (phase == PHASE_READ && pins == PHASE_LATCH) return PHASE_LATCH;
+    return phase;
   endfunction
 
   task automatic controls();
@@ -309,7 +335,7 @@ module puf_model
       holds_at_rise = {hold_bl, hold_blb};
       holds_moved = -1.0;
     end else if (pch === 1'b1) begin
-      if ($realtime == pch_rise)
+      if ($realtime - pch_rise <= T_SKEW)
         holds_at_rise = {hold_bl, hold_blb};
       else if (holds_moved < 0.0 && {hold_bl, hold_blb} !== holds_at_rise)
         holds_moved = $realtime;
@@ -326,9 +352,11 @@ module puf_model
         decide(toward);
     end
 
+    if (eq === 1'b1) clear();
+
     // The sequencer drives every step bit high with foot_on, so a bit that rises
     // at the same time as foot_on has not stepped the ramp.
-    next = pin_phase();
+    next = next_phase();
     if (next == PHASE_LATCH && phase != PHASE_LATCH && phase != PHASE_READ) begin
       stepped = 0;
       for (int k = 0; k < 8; k++)
@@ -342,12 +370,10 @@ module puf_model
     end
 
     if (next != phase) begin
-      if (next == PHASE_STANDBY || next == PHASE_WAKE) begin
-        forget();
-        warned = 1'b0;
-        decided = 1'b0;
+      if (next == PHASE_STANDBY) begin
+        clear();
+        held = 'x;
       end
-      if (next == PHASE_STANDBY) held = 'x;
       if (next != PHASE_READ) energy += vdd * phase_charge[next];
       phase = next;
       cycles = 0;

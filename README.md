@@ -276,7 +276,9 @@ larger feed, 0 of 2,048 responses differed.
 rtl/puf_model.sv is a timed real-number model of the macro for the chip's
 simulations. It takes the sequencer's outputs on the pins of puf_macro, serves
 row_word, and counts the energy drawn from VDD as a real. It reads one parameter
-file, named by its PARAMS parameter or `+puf_params=FILE`.
+file, named by its PARAMS parameter or `+puf_params=FILE`. The outputs of one
+clock edge may reach it in any order and up to T_SKEW (5 ns, a quarter of the
+20 ns cycle) apart, each at most T_SKEW after that edge of its clk.
 
 | Port | Direction | Function |
 |---|---|---|
@@ -284,8 +286,10 @@ file, named by its PARAMS parameter or `+puf_params=FILE`.
 | row_word[15:0] | output | word of the row read, valid T_READ (2.9 ns) after the rising clock edge, 0 in standby |
 | energy | output, real | J drawn from VDD so far, exact at every control edge and clock edge |
 
-Each phase (standby, wake, precharge, ramp, latch, read, as the pins show it)
-draws a charge at its start and a static current through it. The PCH rise adds
+Each phase (standby, wake, precharge, ramp, latch, read) draws a charge at its
+start and a static current through it. The phase follows the pins, but moves
+only on along that sequence, back to standby when wake falls, and from read to
+latch when rd_en falls; only standby and eq clear the cells. The PCH rise adds
 256 times a cell's charge, and each cell draws its footer current while PCH is
 high; each read draws one row's charge at its rising clock edge. At the falling
 edge of PCH each cell takes its response, reversed where a noise current
@@ -366,8 +370,9 @@ die against the Poisson-binomial law of its cells' flip probabilities.
 
 ## Sequencer
 
-rtl/puf_seq.sv is checked by three Icarus testbenches, which `make logic` runs
-and the `logic` command bench runs for the rows logic_bench and logic_reset:
+rtl/puf_seq.sv is checked by four Icarus testbenches, which `make logic` runs
+and the `logic` command bench runs for the rows logic_bench, model_edge_order
+and logic_reset:
 
 - tb/puf_seq_tb.sv, the sequencer alone against a toy word model.
 - tb/puf_logic_tb.sv, the sequencer driving three copies of the model (the tt
@@ -382,6 +387,14 @@ and the `logic` command bench runs for the rows logic_bench and logic_reset:
   hold_bl and hold_blb cycle by cycle against the package, every other control
   edge by edge against a normal enrollment, and each cell's tilted decision
   against the model's rule. It makes 14090 checks.
+- tb/puf_order_tb.sv, the sequencer driving the tt seed-1 die without noise
+  straight from its vectors, and eight more copies reached otherwise: step, PCH
+  or the holds 1 ps behind the rest, step through eight bit nets and a
+  concatenation, and every output group 1 ps apart and spread over 5 ns, each
+  in the port order and the reverse. Over a normal enrollment, both tilts, the
+  code 11 and a normal one again, each copy must read the direct copy's sixteen
+  words with no unknown bit, and spend its energy to within twice the sum of
+  the model's currents times vdd times its latest arrival. It makes 767 checks.
 - tb/puf_reset_tb.sv asserts reset at 19 points across every phase, at two
   offsets from the clock edge and for three lengths, and drops enroll at the
   same points. It counts any unknown output after the first reset, and any

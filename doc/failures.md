@@ -356,6 +356,30 @@ drawn array, on 2026-12-23.
 
 ## Model
 
+- The model took its phase from its pins afresh at every change, so the
+  outputs of one clock edge arriving one by one passed through phases that
+  the circuit never has. With PCH low before step[0] rose, it saw a second wake
+  phase: it forgot the decided cells and drew the wake charge again. At the
+  end of the reads, foot_on low before wake fell gave a ramp and a wake
+  phase. In a tilt, a hold that fell with the PCH rise or fall but reached
+  the model on the other side of PCH counted as a move inside precharge. The
+  benches all connected the model straight to the sequencer's vectors, where
+  every output of an edge changes in one step, so none showed it. In
+  tb/puf_order_tb.sv (`signoff sim signoff/puf.toml logic`, commit a6a85fd),
+  478 of 767 checks failed. Step 1 ps behind PCH or through bit nets served
+  16 unknown words and 157.89 pJ against the direct copy's 138.69 pJ. Holds 1 ps
+  behind PCH, and PCH 1 ps behind step in a tilt, served unknown words. The
+  reverse port order read the right words at 163.51 pJ. Fix: the phase moves
+  only on along the sequence, back to standby when wake falls and from read
+  to latch when rd_en falls. Only standby and eq clear the cells. The holds
+  are taken as they stand T_SKEW (5 ns) after the PCH rise, and only a move
+  more than T_SKEW from either PCH edge counts. After it, 0 of 767 checks
+  failed; the eight copies lay within 0.019 pJ of the direct one. The direct
+  hookup's output was unchanged in every run compared: puf_model_tb with both
+  committed parameter files and the example file, 50 enrollments at two seeds
+  each, the tilt cases at all four codes with noise, the hold faults, the
+  short-phase cases and the 14090 checks of puf_logic_tb.
+
 - The model bench scales one schematic row's share by sixteen, so one row's
   own decisions weigh on the whole enrollment. In the CI run on a clean clone
   of 0ce8556 every second sample missed the transistors by more (12.7% to
