@@ -625,3 +625,16 @@ extra ngspice runs of ours beside it for part of the time. The machine's speed
 thus moves the total by more than the target's margin. The readout and the
 model bench, a third of the CPU time, stay over their budgets after three
 attempts each.
+
+`.ci/run` took 6553 s on a clean clone of da01d2d (2026-12-25, exit 0), 109
+of CI's 120 minutes: puf.toml ran 6396 s of wall time and 34,726 s measured
+against 16,549 s projected. Every bench ran slower than on 0ce8556 (resolve
+166 to 272 s a run against 184 s on average; readout 847 to 1142 s against
+651 s), and two resolve runs at ss alone on the idle machine just after took
+249 and 280 s, so the machine itself was about 1.4 times slower. signoff
+starts the runs in the order of the rows, and sense_split, the last row,
+started rowread's four other corners last: the sf run took 1134 s and ran
+alone for its last 830 s. Fix: the project rows in signoff/puf.toml stand with
+the longest runs first (rowread, reenroll, uniqueness_drawn, screening,
+resolve_drawn, then the short benches). Replaying that run's measured run
+times in the new order on six slots gives 5656 s of wall time against 6376 s.
