@@ -638,3 +638,6 @@ alone for its last 830 s. Fix: the project rows in signoff/puf.toml stand with
 the longest runs first (rowread, reenroll, uniqueness_drawn, screening,
 resolve_drawn, then the short benches). Replaying that run's measured run
 times in the new order on six slots gives 5656 s of wall time against 6376 s.
+On a clean clone of fc556e6, with the rows in that order and nothing else
+changed, `.ci/run` took 5660 s (exit 0) on the same machine: puf.toml 5492 s
+of wall time and 33,622 s measured.
