@@ -394,7 +394,8 @@ and logic_reset:
   in the port order and the reverse. Over a normal enrollment, both tilts, the
   code 11 and a normal one again, each copy must read the direct copy's sixteen
   words with no unknown bit, and spend its energy to within twice the sum of
-  the model's currents times vdd times its latest arrival. It makes 767 checks.
+  the model's currents times vdd times its latest arrival. It made 767 checks,
+  0 failed, in the CI run on a clean clone of fc556e6 (2026-12-25).
 - tb/puf_reset_tb.sv asserts reset at 19 points across every phase, at two
   offsets from the clock edge and for three lengths, and drops enroll at the
   same points. It counts any unknown output after the first reset, and any
